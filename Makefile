@@ -7,7 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv convert test pytest logic-test signoff pending clean
+.PHONY: all venv logic convert test pytest logic-test signoff pending clean
 
 all: test
 
@@ -23,6 +23,22 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 # -----------------------------------------------------------------------------
+# Control logic builds
+# -----------------------------------------------------------------------------
+# The compiled RTL runs in the whole-circuit benches through d_cosim, and the
+# gate-level netlist in the supply current bench.
+
+logic:
+	$(MAKE) -C logic cosim netlist
+
+# -----------------------------------------------------------------------------
+# One conversion at tt and 27 C
+# -----------------------------------------------------------------------------
+
+convert: venv logic
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/oneslope.toml conversion --corner tt --at temp=27
+
+# -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
 
@@ -34,7 +50,7 @@ pytest: venv
 logic-test:
 	$(MAKE) -C logic test
 
-signoff: venv
+signoff: venv logic
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \

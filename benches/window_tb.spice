@@ -1,145 +1,150 @@
 * ==========================================================================
-* window_tb.spice          window oscillator ramps and headroom
+* window_tb.spice          window ramps, discharge and headroom
 * ==========================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../circuits/ptat_bias.spice
 .include ../circuits/window_osc.spice
+.include ../circuits/window_cmp.spice
 
 .param vdd=1.8 vref=0.5
-.param t_release_a=20u t_release_b=1 t_reset_a=1
 
 * --------------------------------------------------------------------------
 * Supplies and reference
 * --------------------------------------------------------------------------
-vsupply supply    0 {vdd}
-rsupply supply    vdd 1
-vblock  vdd       vdd_block 0
-vsource vref_in   0 {vref}
-rref    vref_in   vref 10k
-
-* PTAT stand-in for the ptat_bias sink, which has no real circuit yet
-bsink   ibias 0 i = 100n*(temper+273.15)/300.15
+vsupply supply  0          {vdd}
+rsupply supply  vdd        1
+vwindow vdd     vdd_window 0
+vsource vref_in 0          {vref}
+rref    vref_in vref       10k
 
 * --------------------------------------------------------------------------
-* Reset drive
+* Analog blocks
 * --------------------------------------------------------------------------
-* The second pass moves t_release_b and t_reset_a to follow the trip of a.
-vrst_a  rst_a_in 0 pwl(0 {vdd} {t_release_a} {vdd} {t_release_a+2n} 0 {t_reset_a} 0 {t_reset_a+2n} {vdd})
-vrst_b  rst_b_in 0 pwl(0 {vdd} {t_release_b} {vdd} {t_release_b+2n} 0)
-xbuf_a  rst_a_in 0 0 vdd vdd rst_a sky130_fd_sc_hd__buf_1
-xbuf_b  rst_b_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
+xbias   vdd 0 ibias_ring ibias_rail ibias_ota ibias_cmp_a ibias_cmp_b ptat_bias
+xwindow vdd_window 0 vref ibias_ota rst_a rst_b vcap_a vcap_b window_osc
+xcmp_a  vdd 0 vref vcap_a ibias_cmp_a out_a window_cmp
+xcmp_b  vdd 0 vref vcap_b ibias_cmp_b out_b window_cmp
+
+* bias outputs of the ring blocks parked on diodes
+xpark1 ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark2 ibias_rail ibias_rail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --------------------------------------------------------------------------
-* Window oscillator and comparator loads
+* Reset sequence
 * --------------------------------------------------------------------------
-xwindow vdd_block 0 vref ibias rst_a rst_b vcap_a vcap_b window_osc
+* Both capacitors are held until the bias settles. The latch then releases
+* a, and every trip resets its own capacitor and releases the other at once.
+vhold   hold_in 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
+xhold   hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
 
-* comparator gate and wire
-cload_a vcap_a 0 25f
-cload_b vcap_b 0 25f
-cwire_a vcap_a 0 5f
-cwire_b vcap_b 0 5f
+xload_a out_a 0 0 vdd vdd trip_a sky130_fd_sc_hd__buf_1
+xload_b out_b 0 0 vdd vdd trip_b sky130_fd_sc_hd__buf_1
+
+xclear  hold trip_b 0 0 vdd vdd clear     sky130_fd_sc_hd__or2_1
+xlatch1 clear  phase_n 0 0 vdd vdd phase   sky130_fd_sc_hd__nor2_1
+xlatch2 trip_a phase   0 0 vdd vdd phase_n sky130_fd_sc_hd__nor2_1
+xrst_a  hold phase 0 0 vdd vdd rst_a sky130_fd_sc_hd__or2_1
+xrst_b  phase_n    0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save vdd vref rst_a rst_b vcap_a vcap_b i(vblock) xwindow.rw_top xwindow.ota_tail xwindow.ota_out
-+ xwindow.mirror_drain xwindow.mirror_gate xwindow.leg_a xwindow.leg_b xwindow.cascode_gate
+save vdd vref vcap_a vcap_b rst_a rst_b i(vwindow)
++ xwindow.leg_a xwindow.leg_b
++ @m.xwindow.xcascode_a.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xwindow.xmirror_a.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xwindow.xswitch_b1.msky130_fd_pr__nfet_01v8[id]
++ @m.xwindow.xswitch_b1.msky130_fd_pr__nfet_01v8[ibd]
++ @m.xwindow.xcascode_b.msky130_fd_pr__pfet_01v8[ibd]
 
-* first pass, ramp a alone
-tran 20n 88u 0 100n
-let supply_level = v(vdd)[0]
-let half = supply_level/2
-meas tran t_release_a_pin when v(rst_a)=$&half fall=1
-meas tran t_trip_a when v(vcap_a)=v(vref) rise=1
-let t_ramp_a = t_trip_a - t_release_a_pin
+* --------------------------------------------------------------------------
+* Three ramps: a, b, then a again after a whole reset
+* --------------------------------------------------------------------------
+tran 50n 220u 0 100n
 
-* second pass, b released after the trip of a, then a reset
-let t_b = t_trip_a + 0.2u
-let t_reset = t_b + 2u
-let t_stop = t_b + t_ramp_a + 3u
-alterparam t_release_b = $&t_b
-alterparam t_reset_a = $&t_reset
-reset
-tran 20n $&t_stop 0 100n
-let t_ramp_a = tran1.t_ramp_a
 let half = v(vdd)[0]/2
-let t_stop = time[length(time)-1]
+meas tran t_release_a1 when v(rst_a)=$&half fall=1
+meas tran t_reset_a    when v(rst_a)=$&half rise=1
+meas tran t_release_b  when v(rst_b)=$&half fall=1
+meas tran t_release_a2 when v(rst_a)=$&half fall=2
+meas tran t_reset_b    when v(rst_b)=$&half rise=1
+meas tran t_release_b2 when v(rst_b)=$&half fall=2
 
-meas tran t_release_b_pin when v(rst_b)=$&half fall=1
-meas tran t_reset_a_pin   when v(rst_a)=$&half rise=1
-meas tran t_trip_b        when v(vcap_b)=v(vref) rise=1
-let t_ramp_b = t_trip_b - t_release_b_pin
+* A trip releases the other capacitor within a few gate delays, so each
+* release also marks the trip that ends the ramp before it.
+let t_trip_a1 = t_release_b
+let t_trip_b  = t_release_a2
+let t_trip_a2 = t_release_b2
 
-* ramp starts
-let t_start_a = tran1.t_release_a_pin + 20n
-let t_start_b = t_release_b_pin + 20n
-meas tran start_a find v(vcap_a) at=$&t_start_a
-meas tran start_b find v(vcap_b) at=$&t_start_b
-
-* discharge settling of a to its hold value
-let hold_a = v(vcap_a)[length(v(vcap_a))-1]
-let outside = (abs(v(vcap_a) - hold_a) gt 100u) * (time gt t_reset_a_pin)
-let t_settle = vecmax(outside*time) - t_reset_a_pin
-
-* supply current over ramp b, a in hold
-let t_idd_from = t_reset_a_pin + 1u
-meas tran idd avg i(vblock) from=$&t_idd_from to=$&t_trip_b
-
-* headroom, leg a at its overshoot and leg b at the end
-let t_leg_a = t_reset_a_pin - 20n
-meas tran vcap_a_top   find v(vcap_a) at=$&t_leg_a
-meas tran leg_a        find v(xwindow.leg_a) at=$&t_leg_a
-meas tran vcap_b_top   find v(vcap_b) at=$&t_stop
-meas tran leg_b        find v(xwindow.leg_b) at=$&t_stop
-meas tran supply_end   find v(vdd) at=$&t_stop
-meas tran vref_end     find v(vref) at=$&t_stop
-meas tran rw_top       find v(xwindow.rw_top) at=$&t_stop
-meas tran tail         find v(xwindow.ota_tail) at=$&t_stop
-meas tran ota_out      find v(xwindow.ota_out) at=$&t_stop
-meas tran mirror_drain find v(xwindow.mirror_drain) at=$&t_stop
-meas tran mirror_gate  find v(xwindow.mirror_gate) at=$&t_stop
-meas tran cascode_gate find v(xwindow.cascode_gate) at=$&t_stop
+let t_ramp_a1_us = (t_trip_a1 - t_release_a1)*1e6
+let t_ramp_a_us  = (t_trip_a2 - t_release_a2)*1e6
+let t_ramp_b_us  = (t_trip_b - t_release_b)*1e6
+let t_ramp_us    = (t_ramp_a_us + t_ramp_b_us)/2
 
 * --------------------------------------------------------------------------
-* Figures
+* Ramp start
 * --------------------------------------------------------------------------
-let t_ramp_a_us = t_ramp_a*1e6
-let t_ramp_b_us = t_ramp_b*1e6
-let t_ramp_us = (t_ramp_a_us + t_ramp_b_us)/2
-let vcap_start_a_mv = start_a*1e3
-let vcap_start_b_mv = start_b*1e3
-let vcap_start_mv = max(abs(vcap_start_a_mv), abs(vcap_start_b_mv))
-let settle_ns = t_settle*1e9
+* The start is the ramp line between 1 and 3 us extrapolated back to the
+* release, so switch injection counts and the first edge does not.
+let t_a1 = t_release_a2 + 1u
+let t_a3 = t_release_a2 + 3u
+let t_b1 = t_release_b + 1u
+let t_b3 = t_release_b + 3u
+let t_a0 = t_release_a2 - 50n
+let t_b0 = t_release_b - 50n
+meas tran vcap_a1 find v(vcap_a) at=$&t_a1
+meas tran vcap_a3 find v(vcap_a) at=$&t_a3
+meas tran vcap_b1 find v(vcap_b) at=$&t_b1
+meas tran vcap_b3 find v(vcap_b) at=$&t_b3
+meas tran hold_a  find v(vcap_a) at=$&t_a0
+meas tran hold_b  find v(vcap_b) at=$&t_b0
+let vcap_start_a_mv = (1.5*vcap_a1 - 0.5*vcap_a3)*1e3
+let vcap_start_b_mv = (1.5*vcap_b1 - 0.5*vcap_b3)*1e3
+let vcap_start_mv   = max(abs(vcap_start_a_mv), abs(vcap_start_b_mv))
+let vcap_hold_mv    = max(abs(hold_a), abs(hold_b))*1e3
+
+* --------------------------------------------------------------------------
+* Discharge of a during ramp b
+* --------------------------------------------------------------------------
+let outside  = (time gt t_reset_a) * (time lt t_a0) * (abs(v(vcap_a) - hold_a) gt 100u)
+let settle_us = (vecmax(outside*time) - t_reset_a)*1e6
+
+* --------------------------------------------------------------------------
+* Output leg at the top of ramp a
+* --------------------------------------------------------------------------
+let t_top_a = t_trip_a1 - 20n
+let t_before = t_trip_a1 - 1u
+meas tran vcap_peak  max v(vcap_a) from=$&t_before to=$&t_b1
+meas tran leg_a_top  find v(xwindow.leg_a) at=$&t_top_a
+meas tran supply_top find v(vdd) at=$&t_top_a
+meas tran vref_top   find v(vref) at=$&t_top_a
+meas tran vdsat_cascode find @m.xwindow.xcascode_a.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_top_a
+meas tran vdsat_mirror  find @m.xwindow.xmirror_a.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_top_a
+let overshoot_mv         = (vcap_peak - vref_top)*1e3
+let vsd_mirror_leg       = supply_top - leg_a_top
+let vsd_cascode_leg      = leg_a_top - vcap_peak
+let margin_mirror_leg    = vsd_mirror_leg - abs(vdsat_mirror)
+let margin_cascode_leg   = vsd_cascode_leg - abs(vdsat_cascode)
+
+* switch leakage with b off at the top of its ramp
+let t_b_top = t_trip_b - 0.3u
+meas tran leak_channel  find @m.xwindow.xswitch_b1.msky130_fd_pr__nfet_01v8[id] at=$&t_b_top
+meas tran leak_junction find @m.xwindow.xswitch_b1.msky130_fd_pr__nfet_01v8[ibd] at=$&t_b_top
+meas tran leak_cascode  find @m.xwindow.xcascode_b.msky130_fd_pr__pfet_01v8[ibd] at=$&t_b_top
+let leak_switch_pa  = (leak_channel - leak_junction)*1e12
+let leak_cascode_pa = leak_cascode*1e12
+
+* --------------------------------------------------------------------------
+* Supply current during ramp b
+* --------------------------------------------------------------------------
+let t_idd_from = t_release_b + 3u
+let t_idd_to   = t_trip_b - 1u
+meas tran idd avg i(vwindow) from=$&t_idd_from to=$&t_idd_to
 let idd_ua = idd*1e6
-let rw_top_minus_vref_mv = (rw_top - vref_end)*1e3
-let vsd_mirror_in_v = supply_end - mirror_drain
-let vds_follower_v = mirror_drain - rw_top
-let vsd_mirror_a_v = supply_end - leg_a
-let vsd_cascode_a_v = leg_a - vcap_a_top
-let vsd_mirror_b_v = supply_end - leg_b
-let vsd_cascode_b_v = leg_b - vcap_b_top
-let vsd_tail_v = supply_end - tail
-let ota_out_headroom_v = tail - ota_out
-let vsg_mirror_v = supply_end - mirror_gate
-let vcap_b_top_mv = vcap_b_top*1e3
-echo "t_ramp_us = $&t_ramp_us"
-echo "t_ramp_a_us = $&t_ramp_a_us"
-echo "t_ramp_b_us = $&t_ramp_b_us"
-echo "vcap_start_mv = $&vcap_start_mv"
-echo "vcap_start_a_mv = $&vcap_start_a_mv"
-echo "vcap_start_b_mv = $&vcap_start_b_mv"
-echo "settle_ns = $&settle_ns"
-echo "idd_ua = $&idd_ua"
-echo "rw_top_minus_vref_mv = $&rw_top_minus_vref_mv"
-echo "vsd_mirror_in_v = $&vsd_mirror_in_v"
-echo "vds_follower_v = $&vds_follower_v"
-echo "vsd_mirror_a_v = $&vsd_mirror_a_v"
-echo "vsd_cascode_a_v = $&vsd_cascode_a_v"
-echo "vsd_mirror_b_v = $&vsd_mirror_b_v"
-echo "vsd_cascode_b_v = $&vsd_cascode_b_v"
-echo "vcap_b_top_mv = $&vcap_b_top_mv"
-echo "vsd_tail_v = $&vsd_tail_v"
-echo "ota_out_headroom_v = $&ota_out_headroom_v"
-echo "vsg_mirror_v = $&vsg_mirror_v"
+
+print t_ramp_us t_ramp_a_us t_ramp_b_us t_ramp_a1_us
+print vcap_start_mv vcap_start_a_mv vcap_start_b_mv vcap_hold_mv settle_us
+print overshoot_mv vsd_mirror_leg vsd_cascode_leg margin_mirror_leg margin_cascode_leg
+print leak_switch_pa leak_cascode_pa idd_ua
 .endc
 .end

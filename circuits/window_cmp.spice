@@ -1,5 +1,5 @@
 * ==========================================================================
-* window_cmp.spice          two-stage window comparator
+* window_cmp.spice          window ramp comparator
 * ==========================================================================
 
 .subckt window_cmp vdd vss vref vin ibias out
@@ -7,33 +7,42 @@
 * --------------------------------------------------------------------------
 * Bias mirror
 * --------------------------------------------------------------------------
-xm7  ibias  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for mirror accuracy
-xm8a tail   ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail unit, 2 x 100 nA
-xm8b tail   ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail unit
-xm6a stage2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second stage load unit
-xm6b stage2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second stage load unit
+xm7  ibias  ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm8a tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm8b tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm8c tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm6a stage2 ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm6b stage2 ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * --------------------------------------------------------------------------
-* First stage
+* Input stage
 * --------------------------------------------------------------------------
-xm1 stage1 vin  tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ lvt for tail headroom, 60 um2 for 2 mV sigma
-xm2 mirror vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matched to xm1
-xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 um2 to keep load offset near 1 mV
-xm4 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xm3
-
-* --------------------------------------------------------------------------
-* Hysteresis
-* --------------------------------------------------------------------------
-* Adds about 3.5 % to the xm4 pull-down once stage2 is high. The upper
-* threshold is left alone and only the falling threshold moves.
-xm9  hyst   mirror vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ W/L 1/29 of xm4 sets the hysteresis
-xm10 stage1 stage2 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum switch, small load on stage1
+* The pair wells sit on vdd. On the tail they lower the tail by about 0.2 V,
+* which at ff and 125 C leaves xm1 0.15 V from triode and pulls the trip
+* 3 mV low.
+xm1  stage1 vin    tail vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=8   ad=3.48 as=3.48 pd=24.58 ps=24.58  $ lvt for tail headroom at ss_cold, 96 um2 for 2 mV sigma
+xm2  mirror vref   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=8   ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3  mirror mirror vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 16 um2 keeps the load share below 1 mV
+xm4  stage1 mirror vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * --------------------------------------------------------------------------
 * Second stage and output
 * --------------------------------------------------------------------------
-xm5 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ density of xm4, small gate on stage1
-xbuf stage2 vss vss vdd vdd out sky130_fd_sc_hd__buf_1
+xm5  stage2 stage1 vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum gate, its Miller charge sets most of the delay
+xbuf stage2 vss    vss  vdd  vdd out sky130_fd_sc_hd__buf_1
+
+* Below the trip xm11 passes the excess pair current into xm5, so stage1
+* waits a few tens of mV from its trip instead of at the tail. Without it
+* stage1 must fall about 0.5 V after the crossing, which takes 0.6 us.
+xm11 stage1 stage1 stage2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ small, little Miller load
+
+* --------------------------------------------------------------------------
+* Hysteresis
+* --------------------------------------------------------------------------
+* A weak copy of the stage1 pull-down is switched in by out, so only the
+* falling threshold moves.
+xm9  hyst   mirror vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=12  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ sets about 3 mV of hysteresis
+xm10 stage1 out    hyst vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * estimated wire loads
 cw_tail   tail   vss 3f
@@ -41,5 +50,6 @@ cw_stage1 stage1 vss 2f
 cw_mirror mirror vss 2f
 cw_stage2 stage2 vss 2f
 cw_ibias  ibias  vss 2f
+cw_out    out    vss 2f
 
 .ends window_cmp

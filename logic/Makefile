@@ -6,9 +6,9 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := ../build/logic
 
-.PHONY: test counting
+.PHONY: test counting request cosim netlist
 
-test: counting
+test: counting request
 
 $(BUILD):
 	mkdir -p $@
@@ -17,3 +17,17 @@ counting: | $(BUILD)
 	$(IVERILOG) -g2012 -o $(BUILD)/counting.vvp oneslope_ctrl.sv tb_counting.sv
 	$(VVP) -n $(BUILD)/counting.vvp | tee $(BUILD)/counting.txt
 	@grep -q "counting: 21 passed, 0 failed" $(BUILD)/counting.txt
+
+request: | $(BUILD)
+	$(IVERILOG) -g2012 -o $(BUILD)/request.vvp oneslope_ctrl.sv tb_request.sv
+	$(VVP) -n $(BUILD)/request.vvp | tee $(BUILD)/request.txt
+	@grep -q "request: 4 passed, 0 failed" $(BUILD)/request.txt
+
+# Compiled RTL for the d_cosim bridge of the whole-circuit benches
+cosim: | $(BUILD)
+	$(IVERILOG) -g2012 -o $(BUILD)/oneslope_ctrl.vvp oneslope_ctrl.sv
+
+# Gate-level netlist for the supply current bench
+netlist: | $(BUILD)
+	yosys -q -l $(BUILD)/synth.log -s synth.ys
+	python3 gl_to_spice.py $(BUILD)/oneslope_ctrl_gl.v $(BUILD)/oneslope_ctrl_gl.spice

@@ -1,0 +1,121 @@
+# =============================================================================
+# supply.py            ratio error over supply and under supply ripple
+# =============================================================================
+"""Ring-to-window ratio of one ramp at several supply conditions.
+
+Each run powers the analog top up, releases capacitor a from a kit buffer
+and lets comparator a trip it. The ratio is the ramp over the mean ring
+period inside it, and its relative change, times the absolute temperature,
+is the temperature error, because the code is proportional to absolute
+temperature.
+
+    supply.py supply    1.62, 1.80 and 1.98 V, prints error_c
+    supply.py ripple    with and without a 100 mV, 1 MHz square ripple, prints shift_c
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from oneslope.periods import WaveformError, crossings, read_wrdata, ring_window_ratio  # noqa: E402
+
+KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+RELEASE = 30e-6
+
+DECK = """* supply: ring-to-window ratio of one ramp
+.include {header}
+.include {netlist}
+.include {kit}
+.include {root}/circuits/oneslope_afe.spice
+
+.param vsup={vdd} ripple=0
+vsupply supply 0 pwl(0 0 1u 0 11u {{vsup}})
+vripple supply ripple_top pulse({{-ripple/2}} {{ripple/2}} 0 2n 2n 498n 1u)
+rsupply ripple_top vdd 1
+vsource vref_in 0 {vref}
+rref    vref_in vref 10k
+xafe vdd 0 vref rst_a rst_b clk cmp_a cmp_b oneslope_afe
+
+* release of capacitor a, b held
+vrst_a host_rst_a 0 pwl(0 0 1u 0 11u {{vsup}} {release} {{vsup}} {release_end} 0)
+vrst_b host_rst_b 0 pwl(0 0 1u 0 11u {{vsup}})
+xdrv_a host_rst_a 0 0 vdd vdd rst_a sky130_fd_sc_hd__buf_1
+xdrv_b host_rst_b 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
+
+* logic inputs
+xin_clk   clk   0 0 vdd vdd lclk   sky130_fd_sc_hd__buf_1
+xin_cmp_a cmp_a 0 0 vdd vdd lcmp_a sky130_fd_sc_hd__buf_1
+xin_cmp_b cmp_b 0 0 vdd vdd lcmp_b sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_vecnames
+save v(lclk) v(rst_a) v(cmp_a)
+{runs}
+.endc
+.end
+"""
+
+RUN = """alterparam vsup={supply}
+alterparam ripple={ripple}
+reset
+tran 2n {stop}
+wrdata {name}.txt v(lclk) v(rst_a) v(cmp_a)
+"""
+
+
+def ratio_of(path, supply):
+    waves = read_wrdata(path)
+    half = supply / 2
+    release = crossings(*waves["v(rst_a)"], half, "fall")
+    trip = crossings(*waves["v(cmp_a)"], half)
+    if release.size != 1 or trip.size == 0 or trip[-1] < release[0]:
+        raise WaveformError(f"{path.name}: no whole ramp")
+    trip = trip[trip > release[0]][:1]
+    return ring_window_ratio(*waves["v(lclk)"], half, release, trip)
+
+
+def main(mode):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    if mode == "supply":
+        points = [(f"vdd_{round(100 * supply)}", supply, 0.0) for supply in (1.62, 1.80, 1.98)]
+    elif mode == "ripple":
+        points = [("clean", vdd, 0.0), ("ripple", vdd, 0.1)]
+    else:
+        raise ValueError(f"unknown mode {mode!r}")
+
+    runs = "".join(RUN.format(name=name, supply=supply, ripple=ripple, stop="110u")
+                   for name, supply, ripple in points)
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
+                       release=RELEASE, release_end=RELEASE + 2e-9, runs=runs)
+    (folder / f"{mode}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{mode}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{mode}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}, see {mode}.log")
+
+    ratios = {name: ratio_of(folder / f"{name}.txt", supply) for name, supply, _ in points}
+    for name, ratio in ratios.items():
+        print(f"ratio_{name} = {ratio:.5f}")
+    values = list(ratios.values())
+    if mode == "supply":
+        spread = (max(values) - min(values)) / values[1]
+        print(f"error_c = {kelvin * spread:.4f}")
+    else:
+        shift = abs(ratios["ripple"] - ratios["clean"]) / ratios["clean"]
+        print(f"shift_c = {kelvin * shift:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1])
+    except (IndexError, KeyError, OSError, RuntimeError, ValueError) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        sys.exit(1)
