@@ -1,0 +1,64 @@
+* ==========================================================================
+* ring_rail.spice           folded flipped voltage follower ring rail
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* Follower core
+* --------------------------------------------------------------------------
+* The pass gate (gate) is a port of its own so that the loop bench can open
+* the loop at the folded node. The ring_rail wrapper ties the two together.
+
+.subckt ring_rail_core vdd vss vref ibias rail fold gate
+
+* bias input and mirrors
+* The nbias leg is cascoded from a stacked diode so that its Vsd equals the
+* diode Vsd at every supply. Left bare, its channel-length modulation moved
+* the rail by 16 mV/V.
+xbias_a pb    pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ weak inversion, low Vsg at ss_cold
+xbias_b pb    pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbc_a   ibias ibias pb   pb   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, own well, leaves the bias sink room at ss_cold
+xbc_b   ibias ibias pb   pb   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref    rc    pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefc   nbias ibias rc   rc   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload   fold  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Vsd is the pass Vsg, so it needs no cascode
+xcref   ncas  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink and cascode gate
+xdiode  nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xsink_a sum   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58   as=0.58   pd=4.58 ps=4.58  $ three units, input plus fold current
+xsink_b sum   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xsink_c sum   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xcasd_a ncas  ncas  cx   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ three in series act as l=45, moderate inversion
+xcasd_b cx    ncas  cy   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcasd_c cy    ncas  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input, fold and pass devices
+xinput sum   vref  rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ strong inversion, rail near vref + 0.7 V and 1.40 V at ss_cold
+xcasc  fold  ncas  sum  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ deep weak inversion, low Vgs
+xpass  rail  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58  $ long for low gds, the supply path at 1 MHz
+
+* compensation and decoupling
+xcfold fold  vdd  sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ dominant pole, ties the pass gate to vdd at high frequency
+xcrail rail  vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* estimated wire loads
+cw_sum   sum   vss 2f
+cw_fold  fold  vss 3f
+cw_ncas  ncas  vss 2f
+cw_nbias nbias vss 2f
+cw_ibias ibias vss 3f
+cw_pb    pb    vss 3f
+cw_rc    rc    vss 1f
+cw_cx    cx    vss 1f
+cw_cy    cy    vss 1f
+cw_rail  rail  vss 5f
+
+.ends ring_rail_core
+
+* --------------------------------------------------------------------------
+* Ring rail
+* --------------------------------------------------------------------------
+
+.subckt ring_rail vdd vss vref ibias rail
+xcore vdd vss vref ibias rail fold fold ring_rail_core
+.ends ring_rail
