@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 from oneslope.periods import WaveformError, crossings, read_wrdata, ring_window_ratio  # noqa: E402
 
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-RELEASE = 30e-6
+RELEASE = 60e-6
 
 DECK = """* supply: ring-to-window ratio of one ramp
 .include {header}
@@ -90,7 +90,7 @@ def main(mode):
     else:
         raise ValueError(f"unknown mode {mode!r}")
 
-    runs = "".join(RUN.format(name=name, supply=supply, ripple=ripple, stop="110u")
+    runs = "".join(RUN.format(name=name, supply=supply, ripple=ripple, stop="150u")
                    for name, supply, ripple in points)
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),

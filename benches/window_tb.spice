@@ -8,11 +8,12 @@
 .include ../circuits/window_cmp.spice
 
 .param vdd=1.8 vref=0.5
+.param ramp_from=1 hold_until=5u
 
 * --------------------------------------------------------------------------
 * Supplies and reference
 * --------------------------------------------------------------------------
-vsupply supply  0          {vdd}
+vsupply supply  0          pwl(0 {ramp_from*vdd} 1u {ramp_from*vdd} 11u {vdd})
 rsupply supply  vdd        1
 vwindow vdd     vdd_window 0
 vsource vref_in 0          {vref}
@@ -35,7 +36,8 @@ xpark2 ibias_rail ibias_rail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=
 * --------------------------------------------------------------------------
 * Both capacitors are held until the bias settles. The latch then releases
 * a, and every trip resets its own capacitor and releases the other at once.
-vhold   hold_in 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
+* The supply runs keep this sequence and stop after the first ramp.
+vhold   hold_in 0 pwl(0 {vdd} {hold_until} {vdd} {hold_until+2n} 0)
 xhold   hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
 
 xload_a out_a 0 0 vdd vdd trip_a sky130_fd_sc_hd__buf_1
@@ -146,5 +148,64 @@ print t_ramp_us t_ramp_a_us t_ramp_b_us t_ramp_a1_us
 print vcap_start_mv vcap_start_a_mv vcap_start_b_mv vcap_hold_mv settle_us
 print overshoot_mv vsd_mirror_leg vsd_cascode_leg margin_mirror_leg margin_cascode_leg
 print leak_switch_pa leak_cascode_pa idd_ua
+
+* --------------------------------------------------------------------------
+* Power-up and first ramp at 1.62, 1.80 and 1.98 V
+* --------------------------------------------------------------------------
+* vdd rises from 1 to 11 us and a is released at 70 us. The leg current
+* flows through the switches while a is held, so it is the ramp current,
+* and its settling to 0.1 % is counted from the end of the supply ramp.
+alterparam ramp_from=0
+alterparam hold_until=70u
+foreach supply 1.62 1.80 1.98
+  alterparam vdd=$supply
+  reset
+  save vdd vref vcap_a rst_a rst_b @m.xwindow.xswitch_a2.msky130_fd_pr__nfet_01v8[id]
+  tran 50n 150u 0 100n
+
+  let half = $supply/2
+  meas tran t_release when v(rst_a)=$&half fall=1
+  meas tran t_trip    when v(rst_b)=$&half fall=1 td=$&t_release
+  set ramp_$supply = "$&t_trip"
+
+  * The ramp line from 5 to 35 us, extrapolated to VREF, leaves out the
+  * comparator delay and offset but keeps its input load.
+  let t_early = t_release + 5u
+  let t_late  = t_release + 35u
+  meas tran vcap_early find v(vcap_a) at=$&t_early
+  meas tran vcap_late  find v(vcap_a) at=$&t_late
+  meas tran vref_ramp  find v(vref) at=$&t_late
+  let line = (5u + 30u*(vref_ramp - vcap_early)/(vcap_late - vcap_early))*1e6
+  set line_$supply = "$&line"
+  set start_$supply = "$&t_release"
+
+  let t_final = t_release - 200n
+  meas tran ileg_final find @m.xwindow.xswitch_a2.msky130_fd_pr__nfet_01v8[id] at=$&t_final
+  let ileg    = @m.xwindow.xswitch_a2.msky130_fd_pr__nfet_01v8[id]
+  let outside = (time gt 11u) * (time lt t_final) * (abs(ileg/ileg_final - 1) gt 1m)
+  let settle  = (vecmax(outside*time) - 11u)*1e6
+  set settle_$supply = "$&settle"
+end
+
+let t_ramp_162_us  = ($ramp_1.62 - $start_1.62)*1e6
+let t_ramp_180_us  = ($ramp_1.80 - $start_1.80)*1e6
+let t_ramp_198_us  = ($ramp_1.98 - $start_1.98)*1e6
+let t_line_162_us  = $line_1.62
+let t_line_180_us  = $line_1.80
+let t_line_198_us  = $line_1.98
+* spread of the three, as the supply row takes it
+let ramp_high  = max(t_ramp_162_us, max(t_ramp_180_us, t_ramp_198_us))
+let ramp_low   = min(t_ramp_162_us, min(t_ramp_180_us, t_ramp_198_us))
+let line_high  = max(t_line_162_us, max(t_line_180_us, t_line_198_us))
+let line_low   = min(t_line_162_us, min(t_line_180_us, t_line_198_us))
+let ramp_supply_pct  = 100*(ramp_high - ramp_low)/t_ramp_180_us
+let line_supply_pct  = 100*(line_high - line_low)/t_line_180_us
+let settle_power_162_us = $settle_1.62
+let settle_power_180_us = $settle_1.80
+let settle_power_198_us = $settle_1.98
+let settle_power_us = max(settle_power_162_us, max(settle_power_180_us, settle_power_198_us))
+print t_ramp_162_us t_ramp_180_us t_ramp_198_us ramp_supply_pct
+print t_line_162_us t_line_180_us t_line_198_us line_supply_pct
+print settle_power_us settle_power_162_us settle_power_180_us settle_power_198_us
 .endc
 .end

@@ -31,7 +31,7 @@ xota_load_d ota_mirror ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.
 xota_load_o ota_out    ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ moderate inversion, low gm against the pair
 
 * output compensation
-xota_comp ota_out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF sets the dominant pole
+xota_comp ota_out vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, phase margin 70 deg and half the slew time of 0.5 pF
 
 * --------------------------------------------------------------------------
 * Follower and window resistor
@@ -83,8 +83,10 @@ xcascode_in9  mirror_drain mirror_gate mirror_top vdd sky130_fd_pr__pfet_01v8 w=
 xcascode_in10 mirror_drain mirror_gate mirror_top vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * level-shifted diode
-xshift      vdd mirror_drain mirror_gate vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion, Vgs sets the input branch Vsd
-xshift_sink mirror_gate bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* After power-up the sink must pull the drain back up across the 1 pF below,
+* so it takes a whole ibias rather than a quarter.
+xshift      vdd mirror_drain mirror_gate vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ weak inversion, Vgs sets the input branch Vsd
+xshift_sink mirror_gate bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four units, sets the drain recovery after power-up
 
 * The capacitor across the shifter makes the input a plain diode at high
 * frequency. Without it the gate pole sits far below the drain loop crossover.
@@ -114,6 +116,18 @@ xswitch_b1 vcap_b   rst_b switch_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1
 xswitch_b2 switch_b rst_b vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
+* Start-up aid
+* --------------------------------------------------------------------------
+* A mirror copy against a quarter of ibias holds start_n near vdd once the
+* window current passes half its final value. Below that, start_n is low
+* and seven more units join the OTA tail, which otherwise charges the pair
+* and the compensation capacitor from 24 nA after power-up.
+xstart_sense start_n mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_sink  start_n bias_n      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_tail  start_boost ibias   vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ seven units
+xstart_switch ota_tail start_n start_boost vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --------------------------------------------------------------------------
 * Estimated wire loads
 * --------------------------------------------------------------------------
 cw_tail      ota_tail     vss 3f
@@ -127,5 +141,6 @@ cw_mir_top   mirror_top   vss 3f
 cw_bias_n    bias_n       vss 3f
 cw_leg_a     leg_a        vss 1f
 cw_leg_b     leg_b        vss 1f
+cw_start_n   start_n      vss 1f
 
 .ends window_osc

@@ -1,0 +1,89 @@
+=======================
+oneslope design failures
+=======================
+
+Each entry gives what failed, its cause and its fix. Open entries are marked as such.
+
+1. PTAT bias
+============
+
+1.1 Supply sensitivity
+   The first bias moved 10.7 %/V over the supply, because a few mV of drain-induced barrier lowering on the pair act on only 70 mV across R_b. The pair and the mirror were cascoded, which brought it to 0.74 %/V at tt and 27 °C.
+
+1.2 Cascode diode at ss
+   An nfet_01v8 of w = 0.42 and l = 20 failed the model's output-resistance parameter check at ss. The cascode diode is now l = 8.
+
+1.3 Start-up with uic
+   A start-up run with uic at ss left the core in its zero-current state. The start-up bench now ramps the supply from ground without uic.
+
+2. Ring rail and ring oscillator
+================================
+
+2.1 Inline comments
+   A draft used ``*`` for comments after device lines. ngspice reads it as part of the line, so the comment words became nodes and a missing subcircuit. Comments after a device use ``$``.
+
+2.2 Reference leg
+   The uncascoded reference leg changed its current by 6 %/V, so the rail moved 16 mV/V. A cascode on that leg brought it to 2 to 3 mV/V.
+
+2.3 Mirror ratios by width
+   lvt pfet copies of w = 1 against a w = 2 diode gave a ratio of 0.62 instead of 0.5. Ratios are now made of repeated identical units.
+
+2.4 Cascode gate at ss_cold
+   A diode-stacked cascode gate near 1.3 V left the reference cascode no Vsd and the sink cascode 50 mV. The gate now comes from a long moderate-inversion diode and the cascode runs in weak inversion.
+
+2.5 Floating bias diode
+   The first ring netlist named its bias diode node apart from the ``ibias`` port, so the ring ran on leakage. The node was renamed.
+
+2.6 Rail loop margin
+   Widening the pass device for headroom at ss_cold brought the phase margin down to 51° at 125 °C. The fold capacitor went from 40 x 40 to 50 x 50 µm, giving 55.5° at worst.
+
+2.7 Ring frequency range (open)
+   The bias is steeper than proportional to temperature (68, 93 and 133 nA at -40, 27 and 125 °C) and the rail falls by 0.65 mV/K, so the ring spans 512 to 964 kHz at tt against the planned 540 to 930 kHz, and 322 kHz at ss_cold against a floor of 350 kHz. No capacitor value meets both corner ends.
+
+2.8 Rail rejection at 1 MHz (open)
+   The rail rejects 24 to 41 dB of supply at 1 MHz with the ring at its DC operating point, against a 40 dB target. The ripple bench gives the figure that counts.
+
+3. Window oscillator
+====================
+
+3.1 OTA headroom
+   With the follower body at ground, no pfet_01v8 pair size closed both the ss_cold tail and the ff_hot output swing. The follower now sits in its own p-well tied to its source, which removes about 0.1 V of body effect. Its layout needs a deep n-well.
+
+3.2 Input cascode in triode
+   A cascode bias from a separate weak diode left the input cascode 16 mV at 125 °C. The cascodes now take the mirror gate, so each mirror Vsd tracks over the corners.
+
+3.3 Switch injection
+   Stacked 1/2 µm switches injected charge that started the ramp 5.1 mV below ground. Switches of 0.42/1 µm start it within 1.1 mV and have 28 kΩ at ff_hot.
+
+3.4 Cascode junction leakage
+   A w = 10 output cascode leaked 79 pA into the ramp at ff_hot and 125 °C. A w = 4 cascode in two fingers on one small drain leaks 5.9 pA.
+
+3.5 VREF steps with reset
+   A new operating point for each VREF value let gmin stepping drive the res_xhigh_po expressions out of range in one run of five. The VREF bench steps VREF inside one transient.
+
+4. Window comparator
+====================
+
+4.1 Slow first stage
+   The first draft took 570 ns at tt, because its first stage rose to the tail below the trip and had to recover. A clamp diode from the first stage to the second holds it near its trip level, and the delay is 115 to 169 ns.
+
+4.2 Early trip at ff_hot
+   With the pair wells on the tail, the lvt pair tripped 2.9 mV below VREF at ff_hot and 125 °C. The wells now go to vdd.
+
+4.3 Offset
+   A 24 µm² pfet_01v8_lvt pair gave 3.7 mV sigma over 12 seeds. The pair is now 12/8 µm, 2.6 mV sigma, with about 0.17 pF of input capacitance.
+
+4.4 Delay at 1.98 V
+   The larger pair pushed the ss_cold delay at 1.98 V to 269 ns through the Miller charge of the second stage. A narrower second-stage device and a third tail unit brought it to 169 ns.
+
+4.5 Bench step limit
+   A 50 ns step limit read the delay up to 15 ns wrong. The delay runs use 5 ns.
+
+5. Benches
+==========
+
+5.1 Current through a resistor
+   ngspice cannot save the current of a resistor, so the first current bench printed nothing. Supply currents are read through a 0 V source.
+
+5.2 Comparison in a let
+   ``>`` in a ``let`` line of a control block is taken as output redirection. Comparisons use ``gt``.

@@ -1,4 +1,75 @@
 # oneslope
 
-oneslope is a ratiometric temperature-to-digital converter IP for SKY130.
-Work in progress.
+oneslope is a ratiometric temperature-to-digital converter IP for the SKY130 process. A five-stage ring oscillator, starved by a PTAT current and supplied from a rail that a flipped voltage follower derives from VREF, is counted over M window ramps. Each ramp charges a MIM capacitor from ground with a mirrored copy of VREF/R and is stopped by a comparator at the same VREF, so the ramp lasts a fixed multiple of R·C and VREF drops out. The bias and window resistors are built from the same res_xhigh_po unit, so their spread and temperature coefficient cancel in the count, and the code is proportional to absolute temperature.
+
+Two ramp capacitors take turns. The trip of one releases the other at once, without waiting for a ring edge, so the fraction of a ring period left at each trip carries into the next ramp and one count is one LSB of the whole conversion.
+
+```
+ vref --+---------------------------+-----------------------------+
+        |                           |                             |
+ +------v------+ rail +---------+  +v-----------------+ vcap_a  +-v------------+
+ | ring_rail   |----->| ring_osc|  | window_osc       |-------->| window_cmp   | cmp_a
+ +------^------+      +---^--+--+  | OTA, R, mirror,  | vcap_b  |   a and b    | cmp_b
+        |                 |  | clk | 2 caps, switches |-------->|              |
+ +------+-----------------+--+--+  +--^---------^-----+         +--^------+----+
+ | ptat_bias                    |-----+         | rst_a, rst_b     |      |
+ +------------------------------+---------------|------------------+      |
+                                                |                         v
+ start, sel[1:0], rst_n -->  oneslope_ctrl  ----+------------------> code[15:0], done
+```
+
+## 1. Ports
+
+The IP has the following ports.
+
+| Port       | Direction | Level          | Function                                  |
+|------------|-----------|----------------|-------------------------------------------|
+| vdd        | supply    | 1.62 to 1.98 V | shared with switching logic               |
+| vss        | ground    | 0 V            |                                           |
+| vref       | input     | 0.45 to 0.55 V | reference, gates only                     |
+| rst_n      | input     | vdd logic      | asynchronous assert, synchronous release  |
+| start      | input     | vdd logic      | level request, at least 10 µs high        |
+| sel[1:0]   | input     | vdd logic      | 00, 01, 10, 11 select M = 2, 8, 32, 128   |
+| code[15:0] | output    | vdd logic      | registered result                         |
+| done       | output    | vdd logic      | high while code holds the last result     |
+
+The code is the number of ring cycles over the M ramps plus the synchroniser latency L = 2 (logic/README.md). A request is accepted only when the logic is idle and `start` has been low since the previous acceptance, so a host may hold `start` high until `done` without starting a second conversion.
+
+## 2. Repository
+
+The blocks are in the following files.
+
+| Path                         | Contents                                             |
+|------------------------------|------------------------------------------------------|
+| circuits/ptat_bias.spice     | subthreshold beta-multiplier bias with start-up      |
+| circuits/ring_rail.spice     | folded flipped voltage follower ring rail            |
+| circuits/ring_osc.spice      | current-starved ring, level shifter and clock buffer |
+| circuits/window_osc.spice    | OTA, follower, resistor, mirror, ramp capacitors     |
+| circuits/window_cmp.spice    | two-stage window comparator with hysteresis          |
+| circuits/oneslope_afe.spice  | analog top                                           |
+| logic/oneslope_ctrl.sv       | conversion control                                   |
+| benches/                     | ngspice decks and command benches                    |
+| oneslope/periods.py          | period and ratio extraction                          |
+| signoff/                     | sign-off configuration, locked limits, open items    |
+| doc/                         | design review table and design failures              |
+| runs/                        | recorded results of long runs                        |
+
+## 3. Use
+
+Two commands do the whole set-up on a fresh machine.
+
+```
+make convert    # one whole-circuit conversion at tt and 27 °C: code, ratio, conversion time
+make test       # pytest, the logic tests and the sign-off of every configuration
+```
+
+`make convert` runs the conversion bench, whose figures include `code`, `ratio` (mean ramp over mean ring period, from the waveforms) and `conversion_us`.
+
+The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, and the sky130A kit under /opt/pdk. Python packages are numpy, scipy and pytest, installed into `.venv` by the Makefile.
+
+## 4. Results
+
+The figures below come from the schematic, with estimated wire loads, and are not yet from an extracted layout. The resistor temperature coefficient is absent in these ngspice runs, because the kit's res_xhigh_po is behavioural there.
+
+| Figure                                  | tt, 27 °C | Run                          |
+|-----------------------------------------|-----------|------------------------------|
