@@ -101,7 +101,7 @@ set wr_vecnames
 set wr_singlescale=false
 save v(vdd) v(lclk) v(xafe.vcap_a) v(xafe.vcap_b) v(rst_a) v(rst_b) v(cmp_a) v(cmp_b) v(done) v(vref) v(start) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 stop when v(done) > 0.8
-tran 2n 280u
+tran 20n 340u
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let code = 0

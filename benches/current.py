@@ -62,7 +62,7 @@ azero zero digital_zero
 set num_threads=1
 save v(rst_a) v(cmp_a) i(vanalog)
 stop when v(cmp_a) > {half}
-tran 2n 200u
+tran 20n 200u
 meas tran release when v(rst_a)={half} fall=1
 meas tran trip when v(cmp_a)={half} rise=1
 meas tran idd avg i(vanalog) from=$&release to=$&trip
@@ -105,7 +105,7 @@ xlogic vdd_logic 0 clk rst_n start 0 0 0 0 rst_a rst_b {analog_bits} done oneslo
 .control
 set num_threads=1
 save v(clk) v(rst_a) i(vlogic)
-tran 2n 60u
+tran 20n 60u
 meas tran release when v(rst_a)={half} fall=1
 meas tran first when v(clk)={half} rise=1 td=$&release
 meas tran last when v(clk)={half} rise=21 td=$&release

@@ -51,6 +51,10 @@ xin_clk   clk   0 0 vdd vdd lclk   sky130_fd_sc_hd__buf_1
 xin_cmp_a cmp_a 0 0 vdd vdd lcmp_a sky130_fd_sc_hd__buf_1
 xin_cmp_b cmp_b 0 0 vdd vdd lcmp_b sky130_fd_sc_hd__buf_1
 
+* The default tolerance lets edges wander by about 15 ns, 0.1 % of a ring
+* period, which is a third of the supply budget.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -63,7 +67,7 @@ save v(lclk) v(rst_a) v(cmp_a)
 RUN = """alterparam vsup={supply}
 alterparam ripple={ripple}
 reset
-tran 2n {stop}
+tran 20n {stop}
 wrdata {name}.txt v(lclk) v(rst_a) v(cmp_a)
 """
 
@@ -71,7 +75,10 @@ wrdata {name}.txt v(lclk) v(rst_a) v(cmp_a)
 def ratio_of(path, supply):
     waves = read_wrdata(path)
     half = supply / 2
+    # Ripple on a rising supply can toggle the buffers during power-up, so
+    # only edges after the supply has settled count.
     release = crossings(*waves["v(rst_a)"], half, "fall")
+    release = release[release > RELEASE / 2]
     trip = crossings(*waves["v(cmp_a)"], half)
     if release.size != 1 or trip.size == 0 or trip[-1] < release[0]:
         raise WaveformError(f"{path.name}: no whole ramp")

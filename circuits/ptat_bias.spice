@@ -9,9 +9,10 @@
 * --------------------------------------------------------------------------
 * lvt closes the branch at ss, -40 C and 1.62 V
 xmp1  p1   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ long L for low CLM
-xmc1  ng   pcas p1   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ holds xmp1 Vsd against vdd
+xmc1  ng   pcas p1   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ long, low DIBL keeps p1 on vdd
 xmp2  pg   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ matches xmp1
-xmp3  vcas pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ half copy for the cascode legs
+xmp3  p3   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ half copy for the cascode bias
+xmc3  vcas pcas p3   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ half of xmc1
 
 * --------------------------------------------------------------------------
 * NMOS pair, K = 8
@@ -25,7 +26,7 @@ xmn2e n2   ng   src  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xmn2f n2   ng   src  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ unit 6 of 8
 xmn2g n2   ng   src  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ unit 7 of 8
 xmn2h n2   ng   src  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ unit 8 of 8
-xmc2  pg   vcas n2   vss  sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ holds the pair's Vds against vdd
+xmc2  pg   vcas n2   vss  sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58       $ long for low DIBL, wide for low Vgs
 
 * --------------------------------------------------------------------------
 * R_b, six res_xhigh_po units
@@ -53,9 +54,13 @@ xmsj  pcas kick vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * Cascode bias
 * --------------------------------------------------------------------------
 * The pair's drain must not follow vdd, because a few mV of DIBL on the
-* 70 mV across R_b moves the current by several percent a volt.
-xmnc  vcas vcas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak diode sets the cascode Vds
-xmnp  pcas ng   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ half copy
+* 70 mV across R_b moves the current by several percent a volt. vcas also
+* keeps the pair's Vds near 0.13 V, since at -40 C a Vds of 80 mV is still
+* on the weak-inversion knee.
+xmnc  vcas vcas vnc  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series act as l=30, lifts vcas
+xmnd  vnc  vcas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnp  npc  ng   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ half copy
+xmnpc pcas vcas npc  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ holds the half copy against vdd
 xmpd  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode, about 0.4 V over the mirror Vsg
 
 * --------------------------------------------------------------------------
@@ -82,5 +87,8 @@ cw_vcas vcas vss 3f
 cw_kick kick vss 1f
 cw_pcas pcas vss 2f
 cw_n2   n2   vss 2f
+cw_p3   p3   vss 1f
+cw_npc  npc  vss 1f
+cw_vnc  vnc  vss 1f
 
 .ends ptat_bias

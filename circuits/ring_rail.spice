@@ -41,6 +41,31 @@ xpass  rail  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=8   ad=0.58   
 xcfold fold  vdd  sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ dominant pole, ties the pass gate to vdd at high frequency
 xcrail rail  vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* start-up
+* At power-up the fold capacitor follows vdd and holds the pass device off,
+* and the 2-unit net sink would need some 50 us to pull it down. The clamp
+* below pulls fold down until a replica of the pass device carries one
+* unit, about half the running pass current, and a charger lifts the rail
+* while the input replica carries less than one unit. Both are off in
+* operation, where the replicas carry about twice their sink.
+xrep   sense gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.21 of the pass device
+xsref  sense nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58   as=0.58   pd=4.58 ps=4.58
+xkp    kick  sense vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, so sense trips fast
+xkn    kick  sense vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, so sense trips fast
+xpull  fold  kick  pl   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xplim  pl    nbias vss  vss  sky130_fd_pr__nfet_01v8     w=32   l=0.5 ad=9.28   as=9.28   pd=64.58 ps=64.58 $ limits the pull to about 1 uA at ss_cold
+xirep  det   vref  rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches xinput
+xdsink det   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58   as=0.58   pd=4.58 ps=4.58
+xdetn  low   det   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetp  low   pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a tenth of a unit
+xlowp  lowb  low   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlown  lowb  low   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcharge chg  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1   ad=2.32   as=2.32   pd=16.58 ps=16.58 $ 16 times xref
+xchsw  rail  lowb  chg  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The detector node is filtered so that the ring's rail ripple cannot
+* toggle the charger.
+xcdet  det   vss  sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+
 * estimated wire loads
 cw_sum   sum   vss 2f
 cw_fold  fold  vss 3f
@@ -52,6 +77,13 @@ cw_rc    rc    vss 1f
 cw_cx    cx    vss 1f
 cw_cy    cy    vss 1f
 cw_rail  rail  vss 5f
+cw_sense sense vss 2f
+cw_kick  kick  vss 2f
+cw_pl    pl    vss 1f
+cw_det   det   vss 1f
+cw_low   low   vss 1f
+cw_lowb  lowb  vss 1f
+cw_chg   chg   vss 1f
 
 .ends ring_rail_core
 
