@@ -61,10 +61,9 @@ azero zero digital_zero
 .control
 set num_threads=1
 save v(rst_a) v(cmp_a) i(vanalog)
-stop when v(cmp_a) > {half}
-tran 20n 200u
+tran 20n 130u
 meas tran release when v(rst_a)={half} fall=1
-meas tran trip when v(cmp_a)={half} rise=1
+meas tran trip when v(cmp_a)={half} rise=1 td=$&release
 meas tran idd avg i(vanalog) from=$&release to=$&trip
 let idd_analog_ua = idd * 1e6
 print idd_analog_ua
@@ -105,7 +104,7 @@ xlogic vdd_logic 0 clk rst_n start 0 0 0 0 rst_a rst_b {analog_bits} done oneslo
 .control
 set num_threads=1
 save v(clk) v(rst_a) i(vlogic)
-tran 20n 60u
+tran 20n 65u
 meas tran release when v(rst_a)={half} fall=1
 meas tran first when v(clk)={half} rise=1 td=$&release
 meas tran last when v(clk)={half} rise=21 td=$&release

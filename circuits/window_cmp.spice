@@ -17,18 +17,20 @@ xm6b stage2 ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as
 * --------------------------------------------------------------------------
 * Input stage
 * --------------------------------------------------------------------------
-* The pair wells sit on vdd. On the tail they lower the tail by about 0.2 V,
-* which at ff and 125 C leaves xm1 0.15 V from triode and pulls the trip
-* 3 mV low.
-xm1  stage1 vin    tail vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=8   ad=3.48 as=3.48 pd=24.58 ps=24.58  $ lvt for tail headroom at ss_cold, 96 um2 for 2 mV sigma
-xm2  mirror vref   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=8   ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm3  mirror mirror vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 16 um2 keeps the load share below 1 mV
-xm4  stage1 mirror vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+* The pair wells sit on the tail. On vdd, the gate-to-well charge of the
+* pair changed with the supply and moved the ramp trip by 0.3 us over 1.62
+* to 1.98 V at 125 C. The lvt mirror and xm5 hold stage1 low enough for the
+* pair, which loses its body effect on the tail, to stay saturated at ff
+* and 125 C.
+xm1  stage1 vin    tail tail sky130_fd_pr__pfet_01v8_lvt w=12   l=8   ad=3.48 as=3.48 pd=24.58 ps=24.58  $ lvt for tail headroom at ss_cold, 96 um2 for 3 mV sigma
+xm2  mirror vref   tail tail sky130_fd_pr__pfet_01v8_lvt w=12   l=8   ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3  mirror mirror vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 16 um2 keeps the load share below 1 mV
+xm4  stage1 mirror vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * --------------------------------------------------------------------------
 * Second stage and output
 * --------------------------------------------------------------------------
-xm5  stage2 stage1 vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum gate, its Miller charge sets most of the delay
+xm5  stage2 stage1 vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum gate, its Miller charge sets most of the delay
 xbuf stage2 vss    vss  vdd  vdd out sky130_fd_sc_hd__buf_1
 
 * Below the trip xm11 passes the excess pair current into xm5, so stage1
@@ -41,11 +43,12 @@ xm11 stage1 stage1 stage2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 a
 * --------------------------------------------------------------------------
 * A weak copy of the stage1 pull-down is switched in by out, so only the
 * falling threshold moves.
-xm9  hyst   mirror vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=12  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ sets about 3 mV of hysteresis
+xm9  hyst   mirror vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ sets 1.6 to 3.1 mV of hysteresis
 xm10 stage1 out    hyst vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
-* estimated wire loads
+* estimated wire loads, and the pair's n-well junction on the tail
 cw_tail   tail   vss 3f
+cw_well   tail   vss 40f
 cw_stage1 stage1 vss 2f
 cw_mirror mirror vss 2f
 cw_stage2 stage2 vss 2f

@@ -16,6 +16,9 @@ Each entry gives what failed, its cause and its fix. Open entries are marked as 
 1.3 Start-up with uic
    A start-up run with uic at ss left the core in its zero-current state. The start-up bench now ramps the supply from ground without uic.
 
+1.4 Supply sensitivity at -40 °C
+   The ring's bias copy still moved 0.98 %/V at tt and -40 °C. The half copy that sets the pfet cascode gate had no cascode of its own, the short cascodes passed the supply on by drain-induced barrier lowering, and the pair sat on its weak-inversion knee. Cascoding that copy, lengthening the cascodes and raising the cascode gate brought it to 0.31 %/V.
+
 2. Ring rail and ring oscillator
 ================================
 
@@ -40,7 +43,13 @@ Each entry gives what failed, its cause and its fix. Open entries are marked as 
 2.7 Ring frequency range (open)
    The bias is steeper than proportional to temperature (68, 93 and 133 nA at -40, 27 and 125 °C) and the rail falls by 0.65 mV/K, so the ring spans 512 to 964 kHz at tt against the planned 540 to 930 kHz, and 322 kHz at ss_cold against a floor of 350 kHz. No capacitor value meets both corner ends.
 
-2.8 Rail rejection at 1 MHz (open)
+2.8 Power-up
+   The 5 pF fold capacitor to vdd held the pass device off after the supply ramp, and the net sink current needed 50 to 90 µs to pull it down, so the ring started 90 µs after power-up at ss_cold. A replica of the pass device now pulls the fold node down until the pass carries about half its running current, and a replica of the input device gates a rail charger. The ring now settles within 10 to 22 µs.
+
+2.9 Supply slope read from noise
+   At the default tolerance and a 20 ns step the ring period wandered by 0.1 % between runs, as much as the supply slope being read. The ring bench runs at reltol 1e-5, and the supply benches at 1e-4.
+
+2.10 Rail rejection at 1 MHz (open)
    The rail rejects 24 to 41 dB of supply at 1 MHz with the ring at its DC operating point, against a 40 dB target. The ripple bench gives the figure that counts.
 
 3. Window oscillator
@@ -60,6 +69,12 @@ Each entry gives what failed, its cause and its fix. Open entries are marked as 
 
 3.5 VREF steps with reset
    A new operating point for each VREF value let gmin stepping drive the res_xhigh_po expressions out of range in one run of five. The VREF bench steps VREF inside one transient.
+
+3.6 Power-up
+   The first ramp after power-up was 50 % long at tt and -40 °C, because the OTA tail, its compensation capacitor and the mirror gate were all charged from quarter-bias currents. A tail boost that switches off at half the window current, a four-unit level-shift sink and 0.25 pF of compensation bring the settling to 17 µs at tt and -40 °C and 24 µs at ss_cold.
+
+3.7 Ramp against supply (open)
+   With the comparator attached, the ramp moved 0.43 to 0.78 % over 1.62 to 1.98 V at 125 °C, while the window current moved 0.05 %. The gate-to-well capacitance of the comparator pair, with its wells at vdd, loads the ramp and changes with the supply.
 
 4. Window comparator
 ====================
@@ -87,3 +102,9 @@ Each entry gives what failed, its cause and its fix. Open entries are marked as 
 
 5.2 Comparison in a let
    ``>`` in a ``let`` line of a control block is taken as output redirection. Comparisons use ``gt``.
+
+5.3 Step limit of the gate-level run
+   ngspice takes the print step as its largest time step, so ``tran 2n`` held the gate-level logic to 2 ns steps and one current run passed 30 minutes. The whole-circuit runs use a 20 ns print step and let the step control refine the edges.
+
+5.4 Buffers under ripple at power-up
+   With supply ripple on a rising supply, the kit buffers toggled during power-up and the supply bench took a glitch for the release. Only edges after the supply has settled are taken.
