@@ -94,6 +94,15 @@ Each entry gives what failed, its cause and its fix. Open entries are marked as 
 4.5 Bench step limit
    A 50 ns step limit read the delay up to 15 ns wrong. The delay runs use 5 ns.
 
+4.6 Input load against supply
+   With the pair wells at vdd, the gate-to-well charge that the comparator draws from the ramp changed by 17 fC over 1.62 to 1.98 V, which moved the trip by 290 ns at tt and 125 °C. The pair wells now sit on the tail, and the first-stage load and the second-stage device are nfet_01v8_lvt, so the pair keeps 0.30 V of Vsd at ff_hot. The trip now moves 15 to 25 ns.
+
+4.7 Input charge at the ramp start (open)
+   With its wells on the tail, the pair is in triode while the ramp is below about 0.2 V and draws a fixed charge from every ramp start, up to 306 fF equivalent at ff_hot and 125 °C. That charge lengthens the ramp by a share that falls with VREF, so the VREF row is missed at ff_hot.
+
+4.8 False bias state in the comparator bench
+   After a change of the ramp resistor, the operating point of the comparator bench fell into a false bias state with the resistor node at -0.7 V. A nodeset on that node and a check of the bias gate in every run keep it out.
+
 5. Benches
 ==========
 

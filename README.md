@@ -63,13 +63,24 @@ make convert    # one whole-circuit conversion at tt and 27 °C: code, ratio, co
 make test       # pytest, the logic tests and the sign-off of every configuration
 ```
 
-`make convert` runs the conversion bench, whose figures include `code`, `ratio` (mean ramp over mean ring period, from the waveforms) and `conversion_us`.
+`make convert` runs the conversion bench, whose figures include `code`, `ratio` (mean ramp over mean ring period, from the waveforms) and `conversion_us`. The block testbenches (`bias_tb`, `ring_tb`, `cmp_tb`) are plain ngspice decks, which also run on their own from benches/ with `ngspice -b`.
 
 The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, and the sky130A kit under /opt/pdk. Python packages are numpy, scipy and pytest, installed into `.venv` by the Makefile.
 
 ## 4. Results
 
-The figures below come from the schematic, with estimated wire loads, and are not yet from an extracted layout. The resistor temperature coefficient is absent in these ngspice runs, because the kit's res_xhigh_po is behavioural there.
+The figures below come from the schematic with estimated wire loads, not yet from an extracted layout. The resistor temperature coefficient is absent in these ngspice runs, because the kit's res_xhigh_po is behavioural there. Each figure names the `signoff sim` bench and corner that printed it.
 
-| Figure                                  | tt, 27 °C | Run                          |
-|-----------------------------------------|-----------|------------------------------|
+| Figure                                   | Value                                   | Bench, corner                 |
+|------------------------------------------|-----------------------------------------|-------------------------------|
+| Code at M = 2, 27 °C                     | 78 (ratio 37.59, code_error 0)          | conversion, tt                |
+| Conversion time from start at M = 2      | 118 µs at tt, 161 µs at ss_cold         | conversion, tt and ss_cold    |
+| Ring frequency                           | 717 kHz at 27 °C                        | conversion, tt                |
+| Ramp, release to trip                    | 52.5 µs at 27 °C                        | conversion, tt                |
+| code_error at every corner, -40 and 125 °C | 0 counts                              | conversion                    |
+| Supply error, 1.62 to 1.98 V             | 0.30 °C worst (limit 1.5 °C)            | supply, every corner          |
+| Ripple shift                             | 1.93 °C (limit 0.3 °C, missed)          | ripple, tt                    |
+| Ramp change for VREF 0.45 to 0.55 V      | 0.53 % at tt, 1.33 % at ff_hot (limit 1 %, missed) | window_vref, 5 samples |
+| Supply current at 1.8 V, 27 °C           | 5.28 µA (analog 3.15, logic 2.13)       | current, tt                   |
+
+The rows that are not met, and the parts that are not built yet (the model, the logic testbench and flow, the layout and the datasheet), stand in `signoff/pending`. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
