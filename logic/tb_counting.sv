@@ -26,21 +26,7 @@ module tb_counting;
 
     always #(PERIOD / 2) clk = !clk;
 
-    // Behavioural window comparators
-    // A ramp trips a fixed time after its release and clears soon after its
-    // reset, as the window capacitor and comparator do.
-
-    always @(negedge rst_a) fork : ramp_a
-        #(ramp * PERIOD) cmp_a = 1'b1;
-        @(posedge rst_a) disable ramp_a;
-    join
-    always @(posedge rst_a) #150 cmp_a = 1'b0;
-
-    always @(negedge rst_b) fork : ramp_b
-        #(ramp * PERIOD) cmp_b = 1'b1;
-        @(posedge rst_b) disable ramp_b;
-    join
-    always @(posedge rst_b) #150 cmp_b = 1'b0;
+    `include "window_model.svh"
 
     initial begin
         #(3.3 * PERIOD) rst_n = 1'b1;

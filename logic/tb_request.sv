@@ -7,7 +7,6 @@
 module tb_request;
 
     localparam real PERIOD  = 800.0;
-    localparam real RAMP    = 30.3;
     localparam int  LATENCY = 2;
 
     logic        clk = 1'b0;
@@ -19,24 +18,15 @@ module tb_request;
     logic [15:0] code;
     logic        done;
 
-    int failures = 0;
-    int checks = 0;
+    real ramp = 30.3;
+    int  failures = 0;
+    int  checks = 0;
 
     oneslope_ctrl dut (.*);
 
     always #(PERIOD / 2) clk = !clk;
 
-    always @(negedge rst_a) fork : ramp_a
-        #(RAMP * PERIOD) cmp_a = 1'b1;
-        @(posedge rst_a) disable ramp_a;
-    join
-    always @(posedge rst_a) #150 cmp_a = 1'b0;
-
-    always @(negedge rst_b) fork : ramp_b
-        #(RAMP * PERIOD) cmp_b = 1'b1;
-        @(posedge rst_b) disable ramp_b;
-    join
-    always @(posedge rst_b) #150 cmp_b = 1'b0;
+    `include "window_model.svh"
 
     task automatic check(input bit condition, input string what);
         checks++;
@@ -48,7 +38,7 @@ module tb_request;
 
     task automatic check_code(input int periods);
         real expected;
-        expected = periods * RAMP + LATENCY;
+        expected = periods * ramp + LATENCY;
         check(code >= expected - 1.0 && code <= expected + 1.0,
               $sformatf("code %0d at M = %0d, expected %0.1f", code, periods, expected));
     endtask
@@ -79,7 +69,7 @@ module tb_request;
     end
 
     initial begin
-        #(400 * RAMP * PERIOD);
+        #(400 * ramp * PERIOD);
         $display("request: time-out");
         $fatal(1);
     end
