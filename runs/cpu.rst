@@ -68,4 +68,4 @@ The times below are from the first whole ``make test`` on a clean clone, commit 
      - ff_hot, -40 °C
      - 1
 
-The current bench spends about six minutes of its time reading the gate-level netlist, before its transient starts.
+The current bench spends about five minutes of its time setting up the gate-level netlist, before its transient starts (a 4 µs probe of that netlist took 375 s, of which 51 s were analysis).
