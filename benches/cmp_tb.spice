@@ -26,12 +26,22 @@
 .param charge_level = 0
 .param t_release    = 8u
 
+* supply ripple runs
+.param ripple       = 0
+.param ripple_delay = 0
+
 * ==========================================================================
 * Supply, reference and bias
 * ==========================================================================
 * The charging runs start from the corner's operating point and then move
 * the supply, so every run shares one checked operating point.
-vsupply  supply  0       pwl(0 {vdd} 1u {vdd} 3u {supply_level})
+* The ripple rides on the same source from 4 us on, repeating every 1 us.
+* A separate ripple source changes the operating point search enough that
+* the charging runs at ss_cold meet res_xhigh_po range errors.
+vsupply  supply  0       pwl(0 {vdd} 1u {vdd} 3u {supply_level}
++                            4u {supply_level - ripple/2} 4.002u {supply_level + ripple/2}
++                            4.5u {supply_level + ripple/2} 4.502u {supply_level - ripple/2}
++                            5u {supply_level - ripple/2}) r=4u td={ripple_delay}
 rsupply  supply  vdd     1
 vsource  vref_in 0       {vref}
 rref     vref_in vref    10k
@@ -126,6 +136,7 @@ set t_slow_top = $&t_slow_top
 set t_slow_end = $&t_slow_end
 set t_begin    = $&t_start
 set t_release  = $&t_release
+set t_top      = $&t_top
 
 * --------------------------------------------------------------------------
 * Thresholds, headroom and current at the corner supply
@@ -203,6 +214,40 @@ let cin_ff         = charge[0]/$reference*1e15
 let cin_supply_ff  = (charge[2] - charge[1])/$reference*1e15
 let run_bias_v     = vecmax(abs(bias - $op_bias))
 print delay_ns delay_lo_ns delay_hi_ns t_trip_us trip_supply_ns cin_ff cin_supply_ff run_bias_v
+
+* --------------------------------------------------------------------------
+* Trip under supply ripple
+* --------------------------------------------------------------------------
+* A 100 mV, 1 MHz square ripple on vdd, at four phases a quarter period
+* apart, against the same ramp without ripple. The worst shift is kept.
+setplot const
+let ripple_shift = vector(5)
+let ripple_run   = 0
+alterparam ramp_r=10k
+alterparam charge_level=0
+alterparam supply_level=$corner_supply
+foreach phase 0 0 250n 500n 750n
+  if const.ripple_run > 0
+    alterparam ripple=0.1
+  end
+  alterparam ripple_delay=$phase
+  reset
+  tran 5n $t_top 0 5n
+  let run_half = v(vdd)[0]/2
+  meas tran t_ripple when v(cmp_a)=$&run_half rise=1
+  let const.ripple_shift[const.ripple_run] = t_ripple
+  let const.ripple_run = const.ripple_run + 1
+end
+setplot const
+let ripple_delta   = (ripple_shift - ripple_shift[0])*1e9
+let worst          = vecmax(abs(ripple_delta))
+let trip_ripple_ns = 0
+foreach index 1 2 3 4
+  if abs(ripple_delta[$index]) = worst
+    let trip_ripple_ns = ripple_delta[$index]
+  end
+end
+print trip_ripple_ns
 
 .endc
 

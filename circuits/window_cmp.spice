@@ -14,6 +14,11 @@ xm8c tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as
 xm6a stage2 ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
 xm6b stage2 ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
 
+* The bias gate is held to vdd by a capacitor, so the sources keep their
+* current through a supply step. Without it the gate lags vdd, and 100 mV
+* of square ripple moves the trip by up to 140 ns at the design slope.
+xdecouple ibias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ about 0.8 pF, large against the gate's few fF to vss
+
 * --------------------------------------------------------------------------
 * Input stage
 * --------------------------------------------------------------------------
