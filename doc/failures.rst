@@ -76,6 +76,9 @@ Each entry gives what failed, its cause and its fix. Open entries are marked as 
 3.7 Ramp against supply (open)
    With the comparator attached, the ramp moved 0.43 to 0.78 % over 1.62 to 1.98 V at 125 °C, while the window current moved 0.05 %. The gate-to-well capacitance of the comparator pair, with its wells at vdd, loads the ramp and changes with the supply.
 
+3.8 Ramp under supply ripple (open)
+   With the comparators replaced by fixed loads, the ramp still moves 0.09 % at tt under a 100 mV, 1 MHz square ripple. The level-shift device's source capacitance to ground holds the mirror gate back on each supply edge, and the follower drain kicks the VREF node by 4.5 mV through the OTA. A body tie of the level-shift device to the mirror gate and 1 pF on the resistor top bring it to 0.046 % in a trial copy. That change is not taken yet, because its figures at ss_cold and ff_hot were not rerun.
+
 4. Window comparator
 ====================
 
@@ -102,6 +105,12 @@ Each entry gives what failed, its cause and its fix. Open entries are marked as 
 
 4.8 False bias state in the comparator bench
    After a change of the ramp resistor, the operating point of the comparator bench fell into a false bias state with the resistor node at -0.7 V. A nodeset on that node and a check of the bias gate in every run keep it out.
+
+4.9 Trip under supply ripple
+   The comparator tripped up to 136 ns early or late under a 100 mV, 1 MHz square ripple, because its bias gate behind a slow diode lagged each supply edge and the tail and second-stage currents jumped. A 0.8 pF capacitor from the bias gate to vdd brings the worst shift to 25 ns.
+
+4.10 Pair saturation at the ramp start (open)
+   Four ways to keep the pair saturated while the ramp is near 0 V were tried and not kept: a standard-threshold pair has no tail headroom at ss_cold, a 4/20 pair with a wider second stage still draws 186 fF and takes 314 ns, a follower from the first stage to the second varies by 0.25 V over the corners, and a clamp with its gate on the input sits in triode. Folding the pair drains into cascoded nfet sinks is the next step.
 
 5. Benches
 ==========

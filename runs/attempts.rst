@@ -23,9 +23,14 @@ The limit is 0.3 °C at tt under a 100 mV peak-to-peak, 1 MHz square ripple with
    * - 2
      - Comparator pair wells on the tail
      - 1.93 °C
-     - The ring period moves 0.03 % (0.09 °C). The ramp ends 0.32 µs early (0.61 %), which is about 3 mV of early trip at the ramp slope. Whether the comparator or the window current takes the ripple is not separated yet.
+     - The ring period moves 0.03 % (0.09 °C). The ramp ends 0.32 µs early (0.61 %), which is about 3 mV of early trip at the ramp slope.
 
-The row stays open with 1.93 °C as its best figure.
+   * - 3
+     - Comparator bias gate decoupled to vdd by 0.8 pF
+     - 0.021 °C
+     - The comparator's bias gate lagged each supply edge, so its tail and second-stage currents jumped near the trip. Met.
+
+The row is met from attempt 3 on.
 
 2. vref_ramp_change
 ===================
@@ -48,7 +53,9 @@ The limit is 1 % from 0.45 to 0.55 V, with 5 mismatch samples at each corner. Th
      - tt 0.19 to 0.53 %, ff_hot 0.98 to 1.33 %
      - The pair enters triode while the ramp is below about 0.2 V, so it draws a fixed charge at the start of every ramp (up to 306 fF equivalent at ff_hot and 125 °C). That charge lengthens the ramp by a share inversely proportional to VREF.
 
-The row stays open with 1.33 % at ff_hot as its best figure. The supply row gained more from attempt 2 than this row lost, so attempt 2 stands.
+After the bias-gate capacitor of ripple attempt 3 the same run gives 0.88 to 1.39 % at ff_hot. Four changes to keep the pair saturated at the ramp start were tried in the comparator bench and not kept (doc/failures.rst, 4.10), so they are not counted as attempts on this row.
+
+The row stays open with 1.33 % at ff_hot as its best figure (1.39 % in the current design). The supply row gained more from attempt 2 than this row lost, so attempt 2 stands.
 
 3. supply_error
 ===============

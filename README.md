@@ -79,8 +79,8 @@ The figures below come from the schematic with estimated wire loads, not yet fro
 | Ramp, release to trip                    | 52.5 µs at 27 °C                        | conversion, tt                |
 | code_error at every corner, -40 and 125 °C | 0 counts                              | conversion                    |
 | Supply error, 1.62 to 1.98 V             | 0.30 °C worst (limit 1.5 °C)            | supply, every corner          |
-| Ripple shift                             | 1.93 °C (limit 0.3 °C, missed)          | ripple, tt                    |
-| Ramp change for VREF 0.45 to 0.55 V      | 0.53 % at tt, 1.33 % at ff_hot (limit 1 %, missed) | window_vref, 5 samples |
+| Ripple shift                             | 0.021 °C (limit 0.3 °C)                 | ripple, tt                    |
+| Ramp change for VREF 0.45 to 0.55 V      | 0.53 % at tt, 1.39 % at ff_hot (limit 1 %, missed) | window_vref, 5 samples |
 | Supply current at 1.8 V, 27 °C           | 5.28 µA (analog 3.15, logic 2.13)       | current, tt                   |
 
 The rows that are not met, and the parts that are not built yet (the model, the logic testbench and flow, the layout and the datasheet), stand in `signoff/pending`. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
