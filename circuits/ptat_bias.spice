@@ -58,7 +58,7 @@ xmsj  pcas kick vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * keeps the pair's Vds near 0.13 V, since at -40 C a Vds of 80 mV is still
 * on the weak-inversion knee.
 xmnc  vcas vcas vnc  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series act as l=30, lifts vcas
-xmnd  vnc  vcas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnd  vnc  vcas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ second half of the l=30 diode
 xmnp  npc  ng   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ half copy
 xmnpc pcas vcas npc  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ holds the half copy against vdd
 xmpd  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode, about 0.4 V over the mirror Vsg

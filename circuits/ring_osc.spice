@@ -8,8 +8,8 @@
 
 .subckt ring_stage rail vss pbias nbias in out
 xtop   top  pbias rail rail sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29   as=0.29   pd=2.58 ps=2.58  $ 5:6 of the bias diode, 80 nA
-xup    out  in    top  rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdown  out  in    bot  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup    out  in    top  rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short switch, the starving devices set the current
+xdown  out  in    bot  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short switch, the starving devices set the current
 xbot   bot  nbias vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29   as=0.29   pd=2.58 ps=2.58  $ 1:0.42 of the feed diode, 80 nA
 cw_top top  vss 1f
 cw_bot bot  vss 1f
@@ -26,7 +26,7 @@ cw_bot bot  vss 1f
 * starving currents has a drain-source voltage that follows vdd.
 xpdiode ibias ibias rail rail sky130_fd_pr__pfet_01v8_lvt w=1.2  l=4 ad=0.348  as=0.348  pd=3.18 ps=3.18  $ takes the PTAT sink
 xfeed   nbias ibias rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.35 copy, 34 nA
-xndiode nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xndiode nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches the stage sinks
 cw_ibias ibias vss 3f
 cw_nbias nbias vss 3f
 

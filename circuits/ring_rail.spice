@@ -18,13 +18,13 @@ xbias_a pb    pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0
 xbias_b pb    pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbc_a   ibias ibias pb   pb   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, own well, leaves the bias sink room at ss_cold
 xbc_b   ibias ibias pb   pb   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref    rc    pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrefc   nbias ibias rc   rc   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref    rc    pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit, same as the bias diode
+xrefc   nbias ibias rc   rc   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same cascode as xbc_a
 xload   fold  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Vsd is the pass Vsg, so it needs no cascode
-xcref   ncas  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcref   ncas  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit for the cascode gate leg
 
 * sink and cascode gate
-xdiode  nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xdiode  nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58   as=0.58   pd=4.58 ps=4.58  $ unit of the sinks
 xsink_a sum   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58   as=0.58   pd=4.58 ps=4.58  $ three units, input plus fold current
 xsink_b sum   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58   as=0.58   pd=4.58 ps=4.58
 xsink_c sum   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58   as=0.58   pd=4.58 ps=4.58
@@ -49,19 +49,19 @@ xcrail rail  vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * while the input replica carries less than one unit. Both are off in
 * operation, where the replicas carry about twice their sink.
 xrep   sense gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.21 of the pass device
-xsref  sense nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58   as=0.58   pd=4.58 ps=4.58
+xsref  sense nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58   as=0.58   pd=4.58 ps=4.58  $ one unit against the replica
 xkp    kick  sense vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, so sense trips fast
 xkn    kick  sense vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, so sense trips fast
-xpull  fold  kick  pl   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xpull  fold  kick  pl   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ strong switch, its current set by xplim
 xplim  pl    nbias vss  vss  sky130_fd_pr__nfet_01v8     w=32   l=0.5 ad=9.28   as=9.28   pd=64.58 ps=64.58 $ limits the pull to about 1 uA at ss_cold
 xirep  det   vref  rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches xinput
-xdsink det   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58   as=0.58   pd=4.58 ps=4.58
-xdetn  low   det   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdsink det   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58   as=0.58   pd=4.58 ps=4.58  $ one unit against the input replica
+xdetn  low   det   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow inverter, ignores rail ripple
 xdetp  low   pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a tenth of a unit
-xlowp  lowb  low   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlown  lowb  low   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlowp  lowb  low   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xlown  lowb  low   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
 xcharge chg  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1   ad=2.32   as=2.32   pd=16.58 ps=16.58 $ 16 times xref
-xchsw  rail  lowb  chg  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchsw  rail  lowb  chg  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, carries the xcharge current
 * The detector node is filtered so that the ring's rail ripple cannot
 * toggle the charger.
 xcdet  det   vss  sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2

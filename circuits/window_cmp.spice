@@ -7,11 +7,11 @@
 * --------------------------------------------------------------------------
 * Bias mirror
 * --------------------------------------------------------------------------
-xm7  ibias  ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xm8a tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm7  ibias  ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58  $ bias diode, l=2 for mirror accuracy
+xm8a tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58  $ three tail units of one ibias each
 xm8b tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
 xm8c tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xm6a stage2 ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm6a stage2 ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58  $ two load units for stage 2
 xm6b stage2 ibias  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * The bias gate is held to vdd by a capacitor, so the sources keep their
@@ -49,7 +49,7 @@ xm11 stage1 stage1 stage2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 a
 * A weak copy of the stage1 pull-down is switched in by out, so only the
 * falling threshold moves.
 xm9  hyst   mirror vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ sets 1.6 to 3.1 mV of hysteresis
-xm10 stage1 out    hyst vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xm10 stage1 out    hyst vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ minimum switch, small load on stage1
 
 * estimated wire loads, and the pair's n-well junction on the tail
 cw_tail   tail   vss 3f

@@ -15,7 +15,7 @@ xbias_diode4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16
 
 * nfet reference for the sinks
 xbias_turn bias_n ibias  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit, a quarter of ibias
-xbias_nref bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_nref bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L for sink matching
 
 * --------------------------------------------------------------------------
 * OTA
@@ -122,10 +122,10 @@ xswitch_b2 switch_b rst_b vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1
 * window current passes half its final value. Below that, start_n is low
 * and seven more units join the OTA tail, which otherwise charges the pair
 * and the compensation capacitor from 24 nA after power-up.
-xstart_sense start_n mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstart_sink  start_n bias_n      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_sense start_n mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one mirror unit, a tenth of the window current
+xstart_sink  start_n bias_n      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one sink unit, a quarter of ibias
 xstart_tail  start_boost ibias   vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ seven units
-xstart_switch ota_tail start_n start_boost vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_switch ota_tail start_n start_boost vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short switch into the tail
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
