@@ -18,7 +18,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from oneslope.periods import WaveformError, crossings, edges_between, read_wrdata
+from oneslope.periods import (WaveformError, crossings, edges_between, read_wrdata,
+                              ring_window_ratio)
 
 
 def last_before(edges, moment):
@@ -90,16 +91,16 @@ def main():
     ramp_gap = max(gaps) if gaps else 0.0
 
     # Ratio from the waveforms
-    inside = ring_edges[(ring_edges >= starts[0]) & (ring_edges <= stops[-1])]
-    ring_period = float(np.mean(np.diff(inside)))
-    ratio = float(np.mean(np.subtract(stops, starts))) / ring_period
+    ratio = ring_window_ratio(*clk, half, starts, stops)
+    ramp = float(np.mean(np.subtract(stops, starts)))
+    ring_period = ramp / ratio
 
     print(f"code = {code:.0f}")
     print(f"edges = {edges}")
     print(f"code_error = {code_error:.4f}")
     print(f"ratio = {ratio:.4f}")
     print(f"ring_khz = {1e-3 / ring_period:.3f}")
-    print(f"ramp_us = {1e6 * np.mean(np.subtract(stops, starts)):.3f}")
+    print(f"ramp_us = {1e6 * ramp:.3f}")
     print(f"ramp_start_mv = {1e3 * ramp_start:.3f}")
     print(f"trip_offset_mv = {1e3 * trip_offset:.3f}")
     print(f"ramp_gap_ns = {1e9 * ramp_gap:.2f}")
