@@ -4,6 +4,8 @@ oneslope design failures
 
 Each entry gives what failed, its cause and its fix. Open entries are marked as such.
 
+The figures in each section come from the testbench of that block, run through ``signoff sim`` at the corner and temperature that the entry names: ``bias_tb`` and ``bias_startup`` for the bias, ``ring_tb`` and ``rail_loop`` for the ring, ``window_tb``, ``window_loop`` and ``window_vref`` for the window, and ``cmp_tb`` for the comparator. ``bias_tb``, ``ring_tb`` and ``cmp_tb`` are not rows of the configuration and were run from a working copy of it that lists them. Section 5 names its own runs.
+
 1. PTAT bias
 ============
 
@@ -126,3 +128,9 @@ Each entry gives what failed, its cause and its fix. Open entries are marked as 
 
 5.4 Buffers under ripple at power-up
    With supply ripple on a rising supply, the kit buffers toggled during power-up and the supply bench took a glitch for the release. Only edges after the supply has settled are taken.
+
+5.5 Stop on a power-up glitch
+   The first analog current run stopped the transient when comparator a's output first rose, and a glitch of that output during power-up stopped it at once. The run now goes to a fixed end and takes the first trip after the release.
+
+5.6 Compiled logic name
+   d_cosim found no compiled logic when it was given the name without its ``.vvp`` ending, and ran with no inputs or outputs after a warning. The benches give the whole file name.
