@@ -4,6 +4,7 @@
 .include ../circuits/ptat_bias.spice
 .include ../circuits/ring_rail.spice
 .include ../circuits/ring_osc.spice
+.include ../circuits/window_osc_core.spice
 .include ../circuits/window_osc.spice
 .include ../circuits/window_cmp.spice
 .include ../circuits/oneslope_afe.spice

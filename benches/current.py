@@ -27,6 +27,7 @@ ANALOG = """* current: analog blocks over one ramp
 .include {header}
 .include {netlist}
 .include {kit}
+.include {root}/circuits/window_osc.spice
 .include {root}/circuits/oneslope_afe.spice
 
 vsupply supply  0 pwl(0 0 1u 0 11u {vdd})

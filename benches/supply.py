@@ -30,6 +30,7 @@ DECK = """* supply: ring-to-window ratio of one ramp
 .include {header}
 .include {netlist}
 .include {kit}
+.include {root}/circuits/window_osc.spice
 .include {root}/circuits/oneslope_afe.spice
 
 .param vsup={vdd} ripple=0

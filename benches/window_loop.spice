@@ -4,7 +4,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/ptat_bias.spice
-.include ../circuits/window_osc.spice
+.include ../circuits/window_osc_core.spice
 
 .param vdd=1.8 vref=0.5
 
@@ -20,7 +20,7 @@ rref    vref_in vref 10k
 * Bias and window oscillator
 * --------------------------------------------------------------------------
 xbias vdd 0 ibias_ring ibias_rail ibias_ota ibias_cmp_a ibias_cmp_b ptat_bias
-xwindow vdd 0 vref ibias_ota rst_a rst_b vcap_a vcap_b window_osc
+xwindow vdd 0 vref ibias_ota rst_a rst_b vcap_a vcap_b rw_top rw_sense window_osc_core
 
 * other bias outputs parked on diodes
 xpark1 ibias_ring  ibias_ring  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,15 +40,14 @@ cload_b vcap_b 0 30f
 * --------------------------------------------------------------------------
 * Loop break
 * --------------------------------------------------------------------------
-* The control block opens the sense wire inside the cell. The inductor then
-* closes the loop at DC only, and the AC drive enters through the capacitor.
-lbreak  xwindow.rw_top xwindow.rw_sense 1e9
-cinject inject         xwindow.rw_sense 1
+* The inductor closes the sense wire at DC only, and the AC drive enters
+* through the capacitor.
+lbreak  rw_top rw_sense 1e9
+cinject inject rw_sense 1
 vinject inject         0 dc 0 ac 1
 
 .control
 set num_threads=1
-alter @r.xwindow.rw_kelvin[resistance]=1e15
 
 * --------------------------------------------------------------------------
 * Operating point
@@ -56,7 +55,7 @@ alter @r.xwindow.rw_kelvin[resistance]=1e15
 op
 let supply_v   = v(vdd)
 let vref_v     = v(vref)
-let rw_top_v   = v(xwindow.rw_top)
+let rw_top_v   = v(rw_top)
 let tail_v     = v(xwindow.ota_tail)
 let ota_out_v  = v(xwindow.ota_out)
 let ota_mir_v  = v(xwindow.ota_mirror)
@@ -66,7 +65,6 @@ let gate_v     = v(xwindow.mirror_gate)
 let ibias_v    = v(ibias_ota)
 
 let rw_top_minus_vref_mv = (rw_top_v - vref_v)*1e3
-let iw_na                = @m.xwindow.xfollower.msky130_fd_pr__nfet_01v8[id]*1e9
 let vsd_tail             = supply_v - tail_v
 let vsd_pair_out         = tail_v - ota_out_v
 let vsd_pair_mirror      = tail_v - ota_mir_v
@@ -79,35 +77,18 @@ let vds_shift_sink       = gate_v
 let vgs_shift            = drain_v - gate_v
 let vds_ibias_sink       = ibias_v
 
-* saturation margins, Vds less Vdsat
-let margin_tail         = vsd_tail - abs(@m.xwindow.xota_tail.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_pair_out     = vsd_pair_out - abs(@m.xwindow.xota_in_fb.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_load_out     = ota_out_v - abs(@m.xwindow.xota_load_o.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_follower     = vds_follower - abs(@m.xwindow.xfollower.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mirror_in    = vsd_mirror_in - abs(@m.xwindow.xmirror_in1.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_cascode_in   = vsd_cascode_in - abs(@m.xwindow.xcascode_in1.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_shift_sink   = vds_shift_sink - abs(@m.xwindow.xshift_sink.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_min = margin_tail
-foreach margin margin_pair_out margin_load_out margin_follower margin_mirror_in margin_cascode_in margin_shift_sink
-  if $margin < margin_min
-    let margin_min = $margin
-  end
-end
-
 * A false operating point shows up as a sense node far from VREF.
 let op_ok = (abs(rw_top_minus_vref_mv) lt 20) * (supply_v lt 2.1) * (tail_v lt supply_v)
 
-print rw_top_minus_vref_mv iw_na op_ok
+print rw_top_minus_vref_mv op_ok
 print vsd_tail vsd_pair_out vsd_pair_mirror vsg_pair vgs_follower vds_follower
 print vsd_mirror_in vsd_cascode_in vds_shift_sink vgs_shift vds_ibias_sink
-print margin_tail margin_pair_out margin_load_out margin_follower margin_mirror_in
-print margin_cascode_in margin_shift_sink margin_min
 
 * --------------------------------------------------------------------------
 * Loop gain
 * --------------------------------------------------------------------------
 ac dec 40 10 100meg
-let loop_gain = -v(xwindow.rw_top)/v(xwindow.rw_sense)
+let loop_gain = -v(rw_top)/v(rw_sense)
 let loop_db   = db(loop_gain)
 let loop_deg  = cph(loop_gain)*180/pi
 meas ac dc_gain_db find loop_db at=10

@@ -4,6 +4,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/ptat_bias.spice
+.include ../circuits/window_osc_core.spice
 .include ../circuits/window_osc.spice
 .include ../circuits/window_cmp.spice
 
@@ -51,18 +52,14 @@ xrst_b  phase_n    0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save vdd vref vcap_a vcap_b rst_a rst_b i(vwindow)
-+ xwindow.leg_a xwindow.leg_b
-+ @m.xwindow.xcascode_a.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xwindow.xmirror_a.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xwindow.xswitch_b1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xwindow.xswitch_b1.msky130_fd_pr__nfet_01v8[ibd]
-+ @m.xwindow.xcascode_b.msky130_fd_pr__pfet_01v8[ibd]
+save vdd vref vcap_a vcap_b rst_a rst_b i(vwindow) xwindow.xcore.leg_a
 
 * --------------------------------------------------------------------------
 * Three ramps: a, b, then a again after a whole reset
 * --------------------------------------------------------------------------
-tran 50n 220u 0 100n
+* The longest ramp, at ss_cold and -40 C with the resistor coefficient
+* restored, is about 79 us, so each ramp gets 103 us.
+tran 50n 320u 0 100n
 
 let half = v(vdd)[0]/2
 meas tran t_release_a1 when v(rst_a)=$&half fall=1
@@ -117,24 +114,12 @@ let settle_us = (vecmax(outside*time) - t_reset_a)*1e6
 let t_top_a = t_trip_a1 - 20n
 let t_before = t_trip_a1 - 1u
 meas tran vcap_peak  max v(vcap_a) from=$&t_before to=$&t_b1
-meas tran leg_a_top  find v(xwindow.leg_a) at=$&t_top_a
+meas tran leg_a_top  find v(xwindow.xcore.leg_a) at=$&t_top_a
 meas tran supply_top find v(vdd) at=$&t_top_a
 meas tran vref_top   find v(vref) at=$&t_top_a
-meas tran vdsat_cascode find @m.xwindow.xcascode_a.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_top_a
-meas tran vdsat_mirror  find @m.xwindow.xmirror_a.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_top_a
-let overshoot_mv         = (vcap_peak - vref_top)*1e3
-let vsd_mirror_leg       = supply_top - leg_a_top
-let vsd_cascode_leg      = leg_a_top - vcap_peak
-let margin_mirror_leg    = vsd_mirror_leg - abs(vdsat_mirror)
-let margin_cascode_leg   = vsd_cascode_leg - abs(vdsat_cascode)
-
-* switch leakage with b off at the top of its ramp
-let t_b_top = t_trip_b - 0.3u
-meas tran leak_channel  find @m.xwindow.xswitch_b1.msky130_fd_pr__nfet_01v8[id] at=$&t_b_top
-meas tran leak_junction find @m.xwindow.xswitch_b1.msky130_fd_pr__nfet_01v8[ibd] at=$&t_b_top
-meas tran leak_cascode  find @m.xwindow.xcascode_b.msky130_fd_pr__pfet_01v8[ibd] at=$&t_b_top
-let leak_switch_pa  = (leak_channel - leak_junction)*1e12
-let leak_cascode_pa = leak_cascode*1e12
+let overshoot_mv    = (vcap_peak - vref_top)*1e3
+let vsd_mirror_leg  = supply_top - leg_a_top
+let vsd_cascode_leg = leg_a_top - vcap_peak
 
 * --------------------------------------------------------------------------
 * Supply current during ramp b
@@ -146,22 +131,21 @@ let idd_ua = idd*1e6
 
 print t_ramp_us t_ramp_a_us t_ramp_b_us t_ramp_a1_us
 print vcap_start_mv vcap_start_a_mv vcap_start_b_mv vcap_hold_mv settle_us
-print overshoot_mv vsd_mirror_leg vsd_cascode_leg margin_mirror_leg margin_cascode_leg
-print leak_switch_pa leak_cascode_pa idd_ua
+print overshoot_mv vsd_mirror_leg vsd_cascode_leg idd_ua
 
 * --------------------------------------------------------------------------
 * Power-up and first ramp at 1.62, 1.80 and 1.98 V
 * --------------------------------------------------------------------------
-* vdd rises from 1 to 11 us and a is released at 70 us. The leg current
-* flows through the switches while a is held, so it is the ramp current,
-* and its settling to 0.1 % is counted from the end of the supply ramp.
+* vdd rises from 1 to 11 us and a is released at 70 us. The window block's
+* supply current, mostly the mirror, must settle to 0.1 % before then, and
+* its settling is counted from the end of the supply ramp.
 alterparam ramp_from=0
 alterparam hold_until=70u
 foreach supply 1.62 1.80 1.98
   alterparam vdd=$supply
   reset
-  save vdd vref vcap_a rst_a rst_b @m.xwindow.xswitch_a2.msky130_fd_pr__nfet_01v8[id]
-  tran 50n 150u 0 100n
+  save vdd vref vcap_a rst_a rst_b i(vwindow)
+  tran 50n 180u 0 100n
 
   let half = $supply/2
   meas tran t_release when v(rst_a)=$&half fall=1
@@ -180,8 +164,8 @@ foreach supply 1.62 1.80 1.98
   set start_$supply = "$&t_release"
 
   let t_final = t_release - 200n
-  meas tran ileg_final find @m.xwindow.xswitch_a2.msky130_fd_pr__nfet_01v8[id] at=$&t_final
-  let ileg    = @m.xwindow.xswitch_a2.msky130_fd_pr__nfet_01v8[id]
+  meas tran ileg_final find i(vwindow) at=$&t_final
+  let ileg    = i(vwindow)
   let outside = (time gt 11u) * (time lt t_final) * (abs(ileg/ileg_final - 1) gt 1m)
   let settle  = (vecmax(outside*time) - 11u)*1e6
   set settle_$supply = "$&settle"

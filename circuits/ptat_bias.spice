@@ -31,12 +31,12 @@ xmc2  pg   vcas n2   vss  sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64
 * --------------------------------------------------------------------------
 * R_b, six res_xhigh_po units
 * --------------------------------------------------------------------------
-xrb1  src  rb1  vss  sky130_fd_pr__res_xhigh_po w=1 l=50                                        $ six units give 100 nA with the pair offsets
-xrb2  rb1  rb2  vss  sky130_fd_pr__res_xhigh_po w=1 l=50
-xrb3  rb2  rb3  vss  sky130_fd_pr__res_xhigh_po w=1 l=50
-xrb4  rb3  rb4  vss  sky130_fd_pr__res_xhigh_po w=1 l=50
-xrb5  rb4  rb5  vss  sky130_fd_pr__res_xhigh_po w=1 l=50
-xrb6  rb5  vss  vss  sky130_fd_pr__res_xhigh_po w=1 l=50
+xrb1  src  rb1  vss  sky130_fd_pr__res_xhigh_po w=1.41 l=71.7                                     $ six units give 100 nA with the pair offsets
+xrb2  rb1  rb2  vss  sky130_fd_pr__res_xhigh_po w=1.41 l=71.7
+xrb3  rb2  rb3  vss  sky130_fd_pr__res_xhigh_po w=1.41 l=71.7
+xrb4  rb3  rb4  vss  sky130_fd_pr__res_xhigh_po w=1.41 l=71.7
+xrb5  rb4  rb5  vss  sky130_fd_pr__res_xhigh_po w=1.41 l=71.7
+xrb6  rb5  vss  vss  sky130_fd_pr__res_xhigh_po w=1.41 l=71.7
 
 * --------------------------------------------------------------------------
 * Start-up
