@@ -3,6 +3,8 @@
 # =============================================================================
 """Ring-to-window ratio of one ramp at several supply conditions.
 
+The netlist's res_xhigh_po bodies are scaled to the run's temperature.
+
 Each run powers the analog top up, releases capacitor a from a kit buffer
 and lets comparator a trip it. The ratio is the ramp over the mean ring
 period inside it, and its relative change, times the absolute temperature,
@@ -23,8 +25,16 @@ sys.path.insert(0, str(ROOT))
 
 from oneslope.periods import WaveformError, crossings, read_wrdata, ring_window_ratio  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import scaled  # noqa: E402
+
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RELEASE = 60e-6
+
+# The longest ramp, at ss_cold and -40 C with the resistor coefficient, is
+# about 79 us, so the run ends 1.3 times that after the release.
+STOP = "165u"
 
 DECK = """* supply: ring-to-window ratio of one ramp
 .include {header}
@@ -98,18 +108,28 @@ def main(mode):
     else:
         raise ValueError(f"unknown mode {mode!r}")
 
-    runs = "".join(RUN.format(name=name, supply=supply, ripple=ripple, stop="150u")
-                   for name, supply, ripple in points)
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
-                       release=RELEASE, release_end=RELEASE + 2e-9, runs=runs)
-    (folder / f"{mode}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{mode}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{mode}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}, see {mode}.log")
+    # Each point is its own single-threaded ngspice process in its own
+    # folder, so the points run side by side.
+    netlist, _, _ = scaled.scaled_netlist(folder)
+    processes = {}
+    for name, supply, ripple in points:
+        run = folder / name
+        run.mkdir(exist_ok=True)
+        deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
+                           kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
+                           release=RELEASE, release_end=RELEASE + 2e-9,
+                           runs=RUN.format(name=name, supply=supply, ripple=ripple, stop=STOP))
+        (run / "run.sp").write_text(deck)
+        log = open(run / "run.log", "w")
+        processes[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
+                                            stderr=subprocess.STDOUT), log)
+    for name, (process, log) in processes.items():
+        process.wait()
+        log.close()
+        if process.returncode != 0:
+            raise RuntimeError(f"{name}: ngspice exited with {process.returncode}, see {name}/run.log")
 
-    ratios = {name: ratio_of(folder / f"{name}.txt", supply) for name, supply, _ in points}
+    ratios = {name: ratio_of(folder / name / f"{name}.txt", supply) for name, supply, _ in points}
     for name, ratio in ratios.items():
         print(f"ratio_{name} = {ratio:.5f}")
     values = list(ratios.values())
@@ -124,6 +144,6 @@ def main(mode):
 if __name__ == "__main__":
     try:
         main(sys.argv[1])
-    except (IndexError, KeyError, OSError, RuntimeError, ValueError) as error:
+    except (IndexError, KeyError, OSError, RuntimeError, ValueError, scaled.tempco.TempcoError) as error:
         print(f"supply: {error}", file=sys.stderr)
         sys.exit(1)

@@ -188,7 +188,8 @@ def scale_netlist(text, rs, temp_c, expected):
         except TempcoError as error:
             raise TempcoError(f"{label}: {error}") from None
         line = lines[number]
-        lines[number] = line[:match.start(1)] + _write_length(token, new_value) + line[match.end(1):]
+        written = _write_length(token, new_value)
+        lines[number] = line[:match.start(1)] + written + line[match.end(1):]
         found += 1
 
     if found < expected:
@@ -232,7 +233,8 @@ def temperature(header_text):
         try:
             values.add(float(match.group(1).split()[0]))
         except (IndexError, ValueError):
-            raise TempcoError(f"cannot read the temperature of {match.group(0).strip()!r}") from None
+            card = match.group(0).strip()
+            raise TempcoError(f"cannot read the temperature of {card!r}") from None
     if not values:
         raise TempcoError("header has no .temp card")
     if len(values) > 1:
