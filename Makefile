@@ -3,11 +3,12 @@
 # =============================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic convert test pytest logic-test signoff pending clean
+.PHONY: all venv logic layout extract pictures convert test pytest logic-test signoff pending clean
 
 all: test
 
@@ -32,6 +33,25 @@ logic:
 	$(MAKE) -C logic cosim netlist
 
 # -----------------------------------------------------------------------------
+# Window core layout
+# -----------------------------------------------------------------------------
+# The GDS is built here and never committed. The extracted netlist feeds the
+# resistor scaling test.
+
+DRAWN := window_osc_core
+
+layout:
+	$(PYTHON_EXE) layout/window_core.py build/layout
+
+extract: layout
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+pictures: layout
+	@for cell in $(DRAWN); do \
+		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
+
+# -----------------------------------------------------------------------------
 # One conversion at tt and 27 C
 # -----------------------------------------------------------------------------
 
@@ -44,13 +64,13 @@ convert: venv logic
 
 test: pytest logic-test signoff pending
 
-pytest: venv
+pytest: venv extract
 	$(PY) -m pytest -q tests
 
 logic-test:
 	$(MAKE) -C logic test
 
-signoff: venv logic
+signoff: venv logic layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \

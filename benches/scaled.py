@@ -60,6 +60,18 @@ def scaled_netlist(folder):
     return target, header, subcircuits(netlist)
 
 
+def scaled_schematic(path, folder, header):
+    """A scaled copy of a block that the deck includes itself."""
+    # A configuration that lists only the drawn blocks leaves the others to
+    # the deck's own includes, and their resistors must follow the same
+    # temperature as the listed ones.
+    text = tempco.scale_netlist(path.read_text(), tempco.sheet_resistance(header),
+                                tempco.temperature(header), expected=cell_resistors([path.stem]))
+    target = folder / f"{path.stem}_scaled.spice"
+    target.write_text(text)
+    return target
+
+
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
@@ -86,6 +98,8 @@ def compose(deck, netlist, header, defined):
             target = (deck.parent / words[1]).resolve()
             if target.parent == ROOT / "circuits" and target.stem in defined:
                 continue
+            if target.parent == ROOT / "circuits" and cell_resistors([target.stem]):
+                target = scaled_schematic(target, netlist.parent, header)
             line = f".include {target}"
         elif keyword == ".param":
             kept = [pair for pair in re.findall(r"(\w+\s*=\s*\S+)", line)

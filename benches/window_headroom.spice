@@ -31,18 +31,24 @@ xpark4 ibias_cmp_b ibias_cmp_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 a
 * both capacitors held in reset
 vhold   hold  0 pwl(0 {vdd} 1 {vdd})
 xbuf_a  hold  0 0 vdd vdd rst_a sky130_fd_sc_hd__buf_1
-xbuf_b  hold  0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
+vrelease release 0 0
+xbuf_b  release 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
 
 * comparator input loads
 cload_a vcap_a 0 30f
 cload_b vcap_b 0 30f
+
+* Capacitor b is held at the top of its ramp, with its switches off, so the
+* switch and cascode junction leakage into the ramp can be read.
+vtop_b  vcap_b top_b 0
+vforce  top_b  0 {vref}
 
 * sense wire
 vsense rw_top rw_sense 0
 
 .control
 * Device probes name schematic instances, so this deck runs on the
-* schematic alone (ngspice -b from benches/, or signoff sim --schematic).
+* schematic alone, from benches/ with ngspice -b.
 set num_threads=1
 
 * --------------------------------------------------------------------------
@@ -97,6 +103,13 @@ print vsd_tail vsd_pair_out vsd_pair_mirror vsg_pair vgs_follower vds_follower
 print vsd_mirror_in vsd_cascode_in vds_shift_sink vgs_shift vds_ibias_sink
 print margin_tail margin_pair_out margin_load_out margin_follower margin_mirror_in
 print margin_cascode_in margin_shift_sink margin_min
+
+* leakage into ramp b at 125 C
+option temp=125
+op
+let leak_switch_pa  = @m.xwindow.xswitch_b1.msky130_fd_pr__nfet_01v8[id]*1e12
+let leak_cascode_pa = @m.xwindow.xcascode_b.msky130_fd_pr__pfet_01v8[ibd]*1e12
+print leak_switch_pa leak_cascode_pa
 
 .endc
 .end

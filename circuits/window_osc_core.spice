@@ -135,20 +135,4 @@ xstart_sink  start_n bias_n      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29
 xstart_tail  start_boost ibias   vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ seven units
 xstart_switch ota_tail start_n start_boost vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short switch into the tail
 
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-cw_tail      ota_tail     vss 3f
-cw_ota_mir   ota_mirror   vss 2f
-cw_ota_out   ota_out      vss 3f
-cw_rw_top    rw_top       vss 5f
-cw_rw_sense  rw_sense     vss 3f
-cw_mir_drain mirror_drain vss 3f
-cw_mir_gate  mirror_gate  vss 5f
-cw_mir_top   mirror_top   vss 3f
-cw_bias_n    bias_n       vss 3f
-cw_leg_a     leg_a        vss 1f
-cw_leg_b     leg_b        vss 1f
-cw_start_n   start_n      vss 1f
-
 .ends window_osc_core

@@ -5,7 +5,7 @@ oneslope design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification added findings R12 to R14. Each finding below gives its failing case, its severity, the fix and the test or run that covers it. A run that is not built yet is stated as such, and its item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification added findings R12 to R14. A review of the first landed design added R15 to R20, and a second reading of the work that followed it added R21 to R25. Each finding below gives its failing case, its severity, the fix and the test or run that covers it. A run that is not built yet is stated as such, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At ss_cold a diode-connected pfet_01v8 mirror input needs 1.0 to 1.1 V, so the window input branch has no room and the ramp follows VREF.
      - serious
      - The mirror input gate is driven from its drain through an nfet source follower, so its Vsd sits near 0.3 V, and the output legs are cascoded.
-     - ``window_loop`` and ``window_tb`` print each mirror and cascode margin at every corner, and ``window_vref`` runs at ss_cold.
+     - ``window_loop`` prints each mirror and cascode Vsd at every corner, ``benches/window_headroom.spice`` prints their saturation margins on the schematic, and ``window_vref`` runs at ss_cold.
    * - R3
      - A pfet_01v8 pair loses its tail at ss_cold, and an lvt pair cannot reach the follower gate at ff_hot.
      - serious
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Four ring cycles at ff_hot do not discharge a capacitor through two long switches, and the residue follows the supply.
      - serious
      - Each capacitor stays in reset for a whole ramp of the other, and the switches settle within four cycles anyway (R13).
-     - ``window_tb`` prints the ramp start at ff_hot with 1.62 and 1.98 V and the switch leakage at 125 °C.
+     - ``window_tb`` prints the ramp start at ff_hot with 1.62 and 1.98 V, and ``benches/window_headroom.spice`` the switch and cascode leakage into a held ramp at 125 °C (6.8 and 5.6 pA at tt).
    * - R6
      - A fixed 120 µs transient ends before ``done`` at ss, so no code is formed.
      - serious
@@ -86,3 +86,58 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious
      - A request is accepted only if the synchronised ``start`` has been low since the previous acceptance.
      - ``logic/tb_request.sv`` in ``make test``.
+   * - R15
+     - On a clean clone on 8 cores the supply bench at ff_hot and 125 °C did not finish within its 15 minutes, and the whole sign-off took 26 minutes and 120 CPU-minutes.
+     - serious
+     - The supply points run as separate single-threaded ngspice processes, side by side, and every bench's ``minutes`` is three times its slowest run measured with all benches running at once.
+     - ``runs/cpu.rst``, measured on a clean clone with an empty HOME.
+   * - R16
+     - The figures at -40 and 125 °C came from flat resistors, and ``discharge_settle`` was held to four cycles of the flat-resistor ring.
+     - serious
+     - ``oneslope/tempco.py`` scales every res_xhigh_po body length in a bench's copy of the netlist, and every bench runs through it. The discharge is counted in periods of the ring at the same corner, temperature and supply.
+     - ``tests/test_tempco.py`` (one resistor at -40, 27 and 125 °C within 0.1 % of the kit's formula) and own row ``discharge_settle`` (``window_tb.settle_cycles`` at most 4).
+   * - R17
+     - The comparator pair leaves triode at each ramp start and draws a fixed charge, which lengthens the ramp by a share that falls with VREF, so ``vref_ramp_change`` is missed at ff_hot.
+     - serious
+     - See the third attempt in ``runs/attempts.rst``.
+     - ``window_vref`` at five seeds of every corner.
+   * - R18
+     - Both resistors used w = 1, which the kit neither draws nor characterises, and the ramp capacitors were single 49 µm MIMs, which its generator refuses.
+     - serious
+     - R_b and R_w use the same 1.41 µm unit of l = 71.7 µm, which keeps the 106 kΩ of the old unit, and each ramp capacitor is four 24.5 µm units in a 2 x 4 array, a and b alternating.
+     - LVS of the drawn window core, and every row rerun after the resize.
+   * - R19
+     - The ring rail is VREF plus a source-gate voltage, so the code follows VREF through the ring (about 0.2 °C a millivolt at 27 °C) although the window does not.
+     - minor
+     - The model will measure the code's VREF sensitivity and the datasheet will state it.
+     - Not built yet (pending item ``model``).
+   * - R20
+     - The supply bench converts a ratio change to degrees as if the ratio were proportional to absolute temperature, which is about 1.3 times pessimistic at 27 °C.
+     - minor
+     - The bench is kept as it is, because it errs safe. The model will use the ratio's slope at each corner.
+     - Not built yet (pending item ``model``).
+   * - R21
+     - The ideal ``rw_kelvin`` resistor inside the window block and the ``@m`` device probes of ``window_tb`` and ``window_loop`` do not survive extraction.
+     - serious
+     - The resistor top and the OTA sense input are separate ports of ``window_osc_core``, tied by the ``window_osc`` wrapper, and the loop bench opens the loop there. Benches take their figures from node voltages and source currents. The device probes moved to ``benches/window_headroom.spice``, which runs on the schematic only.
+     - ``window_loop`` and ``window_tb`` on the extracted core.
+   * - R22
+     - A scaling tested only on the schematic's resistor would skip the ``res_xhigh_po_1p41`` that Magic extracts, and the corner coefficients differ with rs.
+     - serious
+     - The resize came first. The scaling reads both forms, takes rs from the corner's include and fails when it finds fewer resistors than the listed cells hold.
+     - ``tests/test_tempco.py`` on the extracted form and on a netlist written by ``signoff extract``.
+   * - R23
+     - pfet followers ahead of the pfet comparator pair leave its tail about 1.91 V to find at ss_cold, 1.62 V and -40 °C.
+     - serious
+     - Not taken. See the third attempt on ``vref_ramp_change``.
+     - ``cmp_tb`` prints the tail margin at ss_cold, 1.62 V and -40 °C.
+   * - R24
+     - 180 CPU-minutes for this work would leave too little of 260 for the model, agreement and faults that follow.
+     - serious
+     - The sign-off is held to 150 CPU-minutes and 30 minutes of wall time on 8 cores.
+     - ``runs/cpu.rst`` from a clean clone.
+   * - R25
+     - With the coefficient restored, the ss_cold ramp at -40 °C is about 79 µs, past the slots of ``window_vref`` and the stop of ``window_tb``, and the slowest ring is near 0.28 MHz.
+     - serious
+     - Every slot is 103 µs, 1.3 times the longest scaled ramp, and the conversion ceiling is 320 µs.
+     - ``window_vref`` and ``window_tb`` at ss_cold and -40 °C on the scaled netlist (79.5 µs ramps).

@@ -143,6 +143,28 @@ def test_extracted_netlist_is_scaled():
             expected_length(EXTRACTED[label], -40, TYPICAL), rel=1e-7)
 
 
+def test_signoff_extracted_core_is_scaled():
+    # The drawn core, as `make extract` writes it with signoff extract. A
+    # missing netlist fails, because the test cannot run without it.
+    path = ROOT / "build" / "extracted" / "window_osc_core.spice"
+    source = path.read_text()
+    drawn = len(re.findall(r"^x\S*\s.*sky130_fd_pr__res_xhigh_po",
+                           (ROOT / "circuits" / "window_osc_core.spice").read_text(),
+                           flags=re.IGNORECASE | re.MULTILINE))
+    result = tempco.scale_netlist(source, HIGH, -40, expected=drawn)
+
+    pattern = re.compile(r"sky130_fd_pr__res_xhigh_po_1p41\s+l=(\S+)")
+    before, after = pattern.findall(source), pattern.findall(result)
+    assert len(before) >= drawn
+    for old, new in zip(before, after):
+        assert float(new) == pytest.approx(expected_length(float(old), -40, HIGH), rel=1e-7)
+    untouched = [line for line in source.splitlines() if "res_xhigh_po" not in line]
+    assert untouched == [line for line in result.splitlines() if "res_xhigh_po" not in line]
+
+    with pytest.raises(TempcoError):
+        tempco.scale_netlist(source, HIGH, -40, expected=len(before) + 1)
+
+
 def test_schematic_forms_are_scaled():
     source = ("* schematic\n"
               "xrw1 rw_top rw_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=71.7\n"
