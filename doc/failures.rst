@@ -134,3 +134,21 @@ The figures in each section come from the testbench of that block, run through `
 
 5.6 Compiled logic name
    d_cosim found no compiled logic when it was given the name without its ``.vvp`` ending, and ran with no inputs or outputs after a warning. The benches give the whole file name.
+
+5.7 Resistor expression out of range after the resize
+   After both resistors moved to w = 1.41 µm, the first operating point of ``window_tb`` at tt, 125 °C and 1.62 V drove a res_xhigh_po body expression out of range ("out of range for ^") before gmin stepping recovered it, and any ngspice error voids a run. Every run now starts its operating point with gmin stepping (option ``noopiter``).
+
+5.8 Code read on a rising done
+   With the resistor coefficient restored, the conversion at tt and 27 °C stopped with ``done`` at 0.88 V, when the code outputs were still below half the supply, and read code 0. The run now stops once ``done`` passes 1.55 V, near the lowest supply, so the outputs have risen too.
+
+5.9 Conversion without the compiled logic
+   A conversion run before ``make logic`` found no Icarus image, ran to its 320 µs ceiling and printed no code. The post step refuses such a run, and ``make convert`` and ``make signoff`` build the logic first.
+
+6. Window core layout
+=====================
+
+6.1 Sizes clamped by the generators
+   Magic's device generators clamp a size that they refuse (a 40 µm MIM side comes out as 30 µm) and still exit without error. The layout script checks every generated device against ``sky130::DEVICE_check`` and stops on any changed value.
+
+6.2 Ramp plates across the array
+   Top-plate lines that crossed the interleaved capacitor array coupled 65 fF between ``vcap_a`` and ``vcap_b``. Each plate is now reached from outside the array, which leaves 28 fF.
