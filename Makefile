@@ -8,7 +8,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic layout extract pictures convert test pytest logic-test signoff pending clean
+.PHONY: all venv logic layout extract pictures convert crossings test pytest logic-test signoff pending clean
 
 all: test
 
@@ -57,6 +57,16 @@ pictures: layout
 
 convert: venv logic
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/oneslope.toml conversion --corner tt --at temp=27
+
+# -----------------------------------------------------------------------------
+# Crossing runs, outside CI
+# -----------------------------------------------------------------------------
+# Each block's shortest bench at the corners' crossings, recorded in
+# runs/crossings.rst.
+
+crossings: venv logic layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim runs/crossings.toml bias_startup rail_loop \
+		window_loop window_tb window_vref conversion -j 3
 
 # -----------------------------------------------------------------------------
 # Tests

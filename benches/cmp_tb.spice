@@ -11,15 +11,17 @@
 * ==========================================================================
 * Stimulus timing
 * ==========================================================================
+* Expressions in .param lines are written without spaces, because the
+* scaled-resistor runner splits each .param line at whitespace.
 .param supply_level = {vdd}
 .param slope        = 1e4
 .param slow_slope   = 200
 .param t_start      = 2u
-.param t_top        = {t_start + (vref + 0.02)/slope}
-.param t_fall       = {t_top + 2u}
-.param t_low        = {t_fall + 0.028/slope + 3u}
-.param t_slow_top   = {t_low + 0.012/slow_slope}
-.param t_slow_end   = {t_slow_top + 0.012/slow_slope}
+.param t_top        = {t_start+(vref+0.02)/slope}
+.param t_fall       = {t_top+2u}
+.param t_low        = {t_fall+0.028/slope+3u}
+.param t_slow_top   = {t_low+0.012/slow_slope}
+.param t_slow_end   = {t_slow_top+0.012/slow_slope}
 
 * charging runs
 .param ramp_r       = 10k

@@ -95,7 +95,7 @@ xout_c0    lc0    0 0 vdd vdd c0    sky130_fd_sc_hd__buf_1
 * Run until done
 * ==========================================================================
 * The ceiling is the slowest corner's start (about 45 us to release at
-* ss_cold) plus three of its 79 us ramps at -40 C, with 10 % on top. A run
+* ss_cold) plus three of its 84 us ramps at -40 C, with 10 % on top. A run
 * that ends before done prints no code. The run stops once done is near
 * the lowest supply, because the code outputs rise together with it and are
 * read at that point.
@@ -105,7 +105,7 @@ set wr_vecnames
 set wr_singlescale=false
 save v(vdd) v(lclk) v(xafe.vcap_a) v(xafe.vcap_b) v(rst_a) v(rst_b) v(cmp_a) v(cmp_b) v(done) v(vref) v(start) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 stop when v(done) > 1.55
-tran 20n 320u
+tran 20n 330u
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let code = 0

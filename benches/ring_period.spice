@@ -28,14 +28,14 @@ xd5 o5 o5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * Ten periods after the ring has settled
 * ==========================================================================
 * The ring settles within 22 us of power-up at every corner. Ten periods of
-* the slowest ring, near 0.28 MHz, end before 70 us.
+* the slowest ring, 0.275 MHz at ss, -40 C and 1.98 V, end before 65 us.
 .control
 set num_threads=1
 save v(clk_in) v(vdd)
-tran 20n 70u
+tran 20n 80u
 let half = v(vdd)[length(v(vdd)) - 1]/2
-meas tran first when v(clk_in)=$&half rise=1 td=30u
-meas tran last  when v(clk_in)=$&half rise=11 td=30u
+meas tran first when v(clk_in)=$&half rise=1 td=25u
+meas tran last  when v(clk_in)=$&half rise=11 td=25u
 let ring_period_us = (last - first)*1e5
 print ring_period_us
 .endc

@@ -84,6 +84,25 @@ def header_params(header):
     return names
 
 
+def assignments(line):
+    """The name=value pairs of a .param line, braced values kept whole."""
+    text = re.sub(r"\s*=\s*", "=", line.split(None, 1)[1] if len(line.split()) > 1 else "")
+    pairs, depth, current = [], 0, ""
+    for character in text:
+        depth += {"{": 1, "}": -1}.get(character, 0)
+        if character.isspace() and depth == 0:
+            if current:
+                pairs.append(current)
+            current = ""
+        else:
+            current += character
+    if current:
+        pairs.append(current)
+    if depth != 0 or any("=" not in pair for pair in pairs):
+        raise BenchError(f"cannot read the .param line: {line.strip()}")
+    return pairs
+
+
 def compose(deck, netlist, header, defined):
     """The deck with the sign-off header and scaled cells in place of its own."""
     lines = deck.read_text().splitlines()
@@ -102,8 +121,7 @@ def compose(deck, netlist, header, defined):
                 target = scaled_schematic(target, netlist.parent, header)
             line = f".include {target}"
         elif keyword == ".param":
-            kept = [pair for pair in re.findall(r"(\w+\s*=\s*\S+)", line)
-                    if pair.split("=")[0].strip() not in fixed]
+            kept = [pair for pair in assignments(line) if pair.split("=")[0].strip() not in fixed]
             if not kept:
                 continue
             line = ".param " + " ".join(kept)

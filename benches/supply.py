@@ -32,9 +32,10 @@ import scaled  # noqa: E402
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RELEASE = 60e-6
 
-# The longest ramp, at ss_cold and -40 C with the resistor coefficient, is
-# about 79 us, so the run ends 1.3 times that after the release.
-STOP = "165u"
+# The longest ramp, at ss_cold and -40 C with the resistor coefficient and
+# the extracted core, is about 84 us, so the run ends 1.3 times that after
+# the release.
+STOP = "170u"
 
 DECK = """* supply: ring-to-window ratio of one ramp
 .include {header}

@@ -57,9 +57,10 @@ save vdd vref vcap_a vcap_b rst_a rst_b i(vwindow) xwindow.xcore.leg_a
 * --------------------------------------------------------------------------
 * Three ramps: a, b, then a again after a whole reset
 * --------------------------------------------------------------------------
-* The longest ramp, at ss_cold and -40 C with the resistor coefficient
-* restored, is about 79 us, so each ramp gets 103 us.
-tran 50n 320u 0 100n
+* The longest ramp, at ss, -40 C, res and cap high with the resistor
+* coefficient restored and the core extracted, is about 84 us, so each ramp
+* gets 110 us.
+tran 50n 340u 0 100n
 
 let half = v(vdd)[0]/2
 meas tran t_release_a1 when v(rst_a)=$&half fall=1
@@ -145,7 +146,7 @@ foreach supply 1.62 1.80 1.98
   alterparam vdd=$supply
   reset
   save vdd vref vcap_a rst_a rst_b i(vwindow)
-  tran 50n 180u 0 100n
+  tran 50n 185u 0 100n
 
   let half = $supply/2
   meas tran t_release when v(rst_a)=$&half fall=1

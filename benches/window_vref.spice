@@ -15,7 +15,7 @@
 * --------------------------------------------------------------------------
 vsupply supply  0    {vdd}
 rsupply supply  vdd  1
-vsource vref_in 0    pwl(0 0.45 109u 0.45 110u 0.50 252u 0.50 253u 0.55)
+vsource vref_in 0    pwl(0 0.45 116u 0.45 117u 0.50 266u 0.50 267u 0.55)
 rref    vref_in vref 10k
 
 * --------------------------------------------------------------------------
@@ -36,11 +36,11 @@ xload_b out_b 0 0 vdd vdd trip_b sky130_fd_sc_hd__buf_1
 * Reset drive, a released once at each VREF and b held
 * --------------------------------------------------------------------------
 * VREF steps 38 us before each release, which is more than ten time
-* constants of the OTA loop at its slowest corner. Each ramp gets 103 us,
-* 1.3 times the longest, at ss_cold and -40 C with the resistor coefficient
-* restored.
-vrst_a rst_a_in 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 108u 0 108.002u {vdd}
-+                     148u {vdd} 148.002u 0 251u 0 251.002u {vdd} 291u {vdd} 291.002u 0)
+* constants of the OTA loop at its slowest corner. Each ramp gets 110 us,
+* 1.3 times the longest (84 us at ss, -40 C, res and cap high, with the
+* resistor coefficient restored and the core extracted).
+vrst_a rst_a_in 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 115u 0 115.002u {vdd}
++                     155u {vdd} 155.002u 0 265u 0 265.002u {vdd} 305u {vdd} 305.002u 0)
 vrst_b rst_b_in 0 {vdd}
 xbuf_a rst_a_in 0 0 vdd vdd rst_a sky130_fd_sc_hd__buf_1
 xbuf_b rst_b_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
@@ -55,7 +55,7 @@ save vdd vref vcap_a rst_a trip_a xwindow.rw_top
 * A single transient carries all three ramps. A new operating point after
 * each change can send gmin stepping through the res_xhigh_po expressions
 * out of range.
-tran 10n 400u 0 20n
+tran 10n 420u 0 20n
 let half = v(vdd)[0]/2
 
 foreach ramp 1 2 3

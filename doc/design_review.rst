@@ -139,5 +139,5 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R25
      - With the coefficient restored, the ss_cold ramp at -40 °C is about 79 µs, past the slots of ``window_vref`` and the stop of ``window_tb``, and the slowest ring is near 0.28 MHz.
      - serious
-     - Every slot is 103 µs, 1.3 times the longest scaled ramp, and the conversion ceiling is 320 µs.
-     - ``window_vref`` and ``window_tb`` at ss_cold and -40 °C on the scaled netlist (79.5 µs ramps).
+     - Every slot is 110 µs, 1.3 times the longest ramp (84 µs at ss, -40 °C, res and cap high, with the coefficient and the extracted core), and the conversion ceiling is 330 µs.
+     - ``window_vref`` and ``window_tb`` at ss_cold and -40 °C on the scaled netlist, and the crossing runs in ``runs/crossings.rst``.

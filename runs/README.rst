@@ -13,3 +13,7 @@ This folder keeps the recorded results of runs that are too long or too early fo
      - each attempt on a missed row, with what was tried, the figure and the run
    * - ``cpu.rst``
      - CPU time of each bench from the sign-off report
+   * - ``crossings.rst``
+     - block benches at the crossings of process, supply, temperature and passives, with the one missed row and its cause
+   * - ``crossings.toml``
+     - configuration of the crossing runs, kept out of ``signoff/`` so that CI does not run it
