@@ -91,7 +91,7 @@ The figures in each section come from the testbench of that block, run through `
    With the pair wells on the tail, the lvt pair tripped 2.9 mV below VREF at ff_hot and 125 °C. The wells now go to vdd.
 
 4.3 Offset
-   A 24 µm² pfet_01v8_lvt pair gave 3.7 mV sigma over 12 seeds. The pair is now 12/8 µm, 2.6 mV sigma, with about 0.17 pF of input capacitance.
+   A 24 µm² pfet_01v8_lvt pair gave 3.7 mV sigma over 12 seeds, and the pair went to 12/8 µm, 2.6 mV sigma, with about 0.17 pF of input capacitance. That pair's charge at the ramp start later missed the VREF row (4.7), and the pair is back at 24 µm² (6/4 µm). With the present loads its trip sigma is 2.9 mV over 10 seeds at tt, set mostly by the nfet_01v8_lvt load pair.
 
 4.4 Delay at 1.98 V
    The larger pair pushed the ss_cold delay at 1.98 V to 269 ns through the Miller charge of the second stage. A narrower second-stage device and a third tail unit brought it to 169 ns.
@@ -102,8 +102,8 @@ The figures in each section come from the testbench of that block, run through `
 4.6 Input load against supply
    With the pair wells at vdd, the gate-to-well charge that the comparator draws from the ramp changed by 17 fC over 1.62 to 1.98 V, which moved the trip by 290 ns at tt and 125 °C. The pair wells now sit on the tail, and the first-stage load and the second-stage device are nfet_01v8_lvt, so the pair keeps 0.30 V of Vsd at ff_hot. The trip now moves 15 to 25 ns.
 
-4.7 Input charge at the ramp start (open)
-   With its wells on the tail, the pair is in triode while the ramp is below about 0.2 V and draws a fixed charge from every ramp start, up to 306 fF equivalent at ff_hot and 125 °C. That charge lengthens the ramp by a share that falls with VREF, so the VREF row is missed at ff_hot.
+4.7 Input charge at the ramp start
+   With its wells on the tail, the pair is in triode while the ramp is below about 0.2 to 0.3 V and draws a fixed charge from every ramp start, up to 306 fF equivalent at ff_hot and 125 °C. That charge lengthens the ramp by a share that falls with VREF, so the VREF row was missed at ff_hot (1.39 %) and at the crossing ff, 125 °C, 1.62 V (1.02 %). A pair of a quarter of the area (6/4 µm) draws about a quarter of the charge (85 fF equivalent at ff_hot), and the row is met with 0.70 % at worst.
 
 4.8 False bias state in the comparator bench
    After a change of the ramp resistor, the operating point of the comparator bench fell into a false bias state with the resistor node at -0.7 V. A nodeset on that node and a check of the bias gate in every run keep it out.
@@ -111,8 +111,8 @@ The figures in each section come from the testbench of that block, run through `
 4.9 Trip under supply ripple
    The comparator tripped up to 136 ns early or late under a 100 mV, 1 MHz square ripple, because its bias gate behind a slow diode lagged each supply edge and the tail and second-stage currents jumped. A 0.8 pF capacitor from the bias gate to vdd brings the worst shift to 25 ns.
 
-4.10 Pair saturation at the ramp start (open)
-   Four ways to keep the pair saturated while the ramp is near 0 V were tried and not kept: a standard-threshold pair has no tail headroom at ss_cold, a 4/20 pair with a wider second stage still draws 186 fF and takes 314 ns, a follower from the first stage to the second varies by 0.25 V over the corners, and a clamp with its gate on the input sits in triode. Folding the pair drains into cascoded nfet sinks is the next step.
+4.10 Pair saturation at the ramp start
+   Four ways to keep the pair saturated while the ramp is near 0 V were tried and not kept: a standard-threshold pair has no tail headroom at ss_cold, a 4/20 pair with a wider second stage still draws 186 fF and takes 314 ns, a follower from the first stage to the second varies by 0.25 V over the corners, and a clamp with its gate on the input sits in triode. The smaller pair of 4.7 was taken instead, because it leaves the charge small enough without a new stage.
 
 5. Benches
 ==========

@@ -52,10 +52,14 @@ The limit is 1 % from 0.45 to 0.55 V, with 5 mismatch samples at each corner. Th
      - Comparator pair wells on the tail
      - tt 0.19 to 0.53 %, ff_hot 0.98 to 1.33 %
      - The pair enters triode while the ramp is below about 0.2 V, so it draws a fixed charge at the start of every ramp (up to 306 fF equivalent at ff_hot and 125 °C). That charge lengthens the ramp by a share inversely proportional to VREF.
+   * - 3
+     - Comparator pair of a quarter of the area (pfet_01v8_lvt 6/4 µm from 12/8 µm), resistor coefficient restored, window core extracted
+     - tt 0.07 to 0.63 %, ss_cold 0.00 to 0.57 %, ff_hot 0.00 to 0.70 %
+     - The pair still leaves triode at each ramp start, but the charge that it gives up falls with its area. The input capacitance that ``cmp_tb`` reads at ff_hot fell from 322 to 85 fF (about 145 to 38 fC a ramp). Met at every corner and sample.
 
-After the bias-gate capacitor of ripple attempt 3 the same run gives 0.88 to 1.39 % at ff_hot. Four changes to keep the pair saturated at the ramp start were tried in the comparator bench and not kept (doc/failures.rst, 4.10), so they are not counted as attempts on this row.
+After the bias-gate capacitor of ripple attempt 3 the design of attempt 2 gives 0.88 to 1.39 % at ff_hot. Four changes to keep the pair saturated at the ramp start were tried in the comparator bench and not kept (doc/failures.rst, 4.10), so they are not counted as attempts on this row. For attempt 3 a 3/8 µm pair (0.13 to 0.69 % at ff_hot, tail margin 0.27 V, hysteresis up to 4.7 mV) and a 6/4 µm pair with 8/8 µm loads (up to 0.63 %) were also run and not kept. The run is ``signoff sim signoff/oneslope.toml window_vref --corner CORNER`` with its five samples. The same pair gives 0.24 % at the crossing ff, 125 °C, 1.62 V (``runs/crossings.rst``), which is now an own row.
 
-The row stays open with 1.33 % at ff_hot as its best figure (1.39 % in the current design). The supply row gained more from attempt 2 than this row lost, so attempt 2 stands.
+The row is met from attempt 3 on. The smaller pair keeps the tail margin (0.34 V at ss_cold, 1.62 V, -40 °C), shortens the delay at ss_cold to 114 and 139 ns at 1.62 and 1.98 V, and leaves the upper threshold 1.0 to 1.2 mV below VREF. Its trip sigma over 10 seeds at tt is 2.9 mV, which the nfet load sets more than the pair.
 
 3. supply_error
 ===============
