@@ -16,6 +16,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import scaled  # noqa: E402
+
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BITS = [f"c{bit}" for bit in range(15, -1, -1)]
 
@@ -117,31 +121,39 @@ print idd_logic_ua
 """
 
 
-def simulate(folder, name, text):
+def start(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def finish(folder, name, process):
+    output, _ = process.communicate()
+    (folder / f"{name}.log").write_text(output)
     figure = f"idd_{name}_ua"
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         if line.strip().startswith(figure):
             return float(line.split("=")[1])
-    raise RuntimeError(f"{name}: ngspice printed no {figure} (exit {result.returncode}), "
+    raise RuntimeError(f"{name}: ngspice printed no {figure} (exit {process.returncode}), "
                        f"see {folder / (name + '.log')}")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    values = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+    netlist, _, _ = scaled.scaled_netlist(folder)
+    values = dict(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
                   kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
                   half=vdd / 2, digital_bits=" ".join("d" + bit for bit in BITS),
                   analog_bits=" ".join(f"code_{bit}" for bit in range(16)))
     shutil.copy(ROOT / "build/logic/oneslope_ctrl.vvp", folder / "oneslope_ctrl.vvp")
 
-    analog = simulate(folder, "analog", ANALOG.format(**values))
-    logic = simulate(folder, "logic", LOGIC.format(**values))
+    # The two shares are separate single-threaded runs, side by side.
+    runs = {name: start(folder, name, deck.format(**values))
+            for name, deck in (("analog", ANALOG), ("logic", LOGIC))}
+    analog = finish(folder, "analog", runs["analog"])
+    logic = finish(folder, "logic", runs["logic"])
     print(f"idd_analog_ua = {analog:.3f}")
     print(f"idd_logic_ua = {logic:.3f}")
     print(f"idd_ua = {analog + logic:.3f}")
@@ -150,6 +162,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, RuntimeError, ValueError) as error:
+    except (KeyError, OSError, RuntimeError, ValueError, scaled.tempco.TempcoError) as error:
         print(f"current: {error}", file=sys.stderr)
         sys.exit(1)
