@@ -38,7 +38,7 @@ logic:
 # The GDS is built here and never committed. The extracted netlist feeds the
 # resistor scaling test.
 
-DRAWN := window_osc_core
+DRAWN := window_osc_core window_cmp
 
 layout:
 	$(PYTHON_EXE) layout/window_core.py build/layout

@@ -54,7 +54,8 @@ def scaled_netlist(folder):
     rs = tempco.sheet_resistance(header)
     temp = tempco.temperature(header)
     cells = [name for name in subcircuits(netlist) if (ROOT / "circuits" / f"{name}.spice").exists()]
-    text = tempco.scale_netlist(netlist, rs, temp, expected=cell_resistors(cells))
+    expected = cell_resistors(cells)
+    text = tempco.scale_netlist(netlist, rs, temp, expected=expected) if expected else netlist
     target = folder / "cells_scaled.spice"
     target.write_text(text)
     return target, header, subcircuits(netlist)

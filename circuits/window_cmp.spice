@@ -56,13 +56,4 @@ xm11 stage1 stage1 stage2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 a
 xm9  hyst   mirror vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ sets 1.5 to 3.2 mV of hysteresis
 xm10 stage1 out    hyst vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum switch, small load on stage1
 
-* estimated wire loads, and the pair's n-well junction on the tail
-cw_tail   tail   vss 3f
-cw_well   tail   vss 15f
-cw_stage1 stage1 vss 2f
-cw_mirror mirror vss 2f
-cw_stage2 stage2 vss 2f
-cw_ibias  ibias  vss 2f
-cw_out    out    vss 2f
-
 .ends window_cmp

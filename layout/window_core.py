@@ -1,5 +1,5 @@
 # =============================================================================
-# window_core.py       drawn window core of the window oscillator
+# window_core.py       drawn window core and window comparator
 # =============================================================================
 """Draws the window core blocks into FOLDER/CELL.gds.
 
@@ -15,6 +15,7 @@ import klayout.db as db
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
+LOGIC_GDS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 # -----------------------------------------------------------------------------
 # Layers and rules
@@ -27,7 +28,7 @@ LAYERS = {
     "met3":   (70, 20), "via3":  (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5":   (72, 20),
 }
-LABELS = {"met3": (70, 5), "met4": (71, 5)}
+LABELS = {"li": (67, 5), "met3": (70, 5), "met4": (71, 5)}
 METALS = ["met1", "met2", "met3", "met4", "met5"]
 
 # cut, cut size, pad on the lower metal, pad on the upper metal
@@ -351,18 +352,26 @@ class Resistor:
 
 class Router:
     """Rows of groups, each net on its own met3 track in the channels above
-    and below a row, and met4 trunks at the left joining the channels."""
+    and below a row, and met4 trunks at the left joining the channels.
 
-    def __init__(self, layout, top):
+    Tracks run down each channel, and trunks out from the rows, in
+    alphabetical order or else in the order given.
+    """
+
+    def __init__(self, layout, top, order=()):
         self.layout, self.top = layout, top
+        self.rank = {net: index for index, net in enumerate(order)}
         self.canvas = Canvas(layout, top)
         self.cursor = 0.0
         self.tracks = {}          # (net, y): x of each stub
 
+    def ordered(self, nets):
+        return sorted(nets, key=lambda net: (self.rank.get(net, len(self.rank)), net))
+
     def channel(self, nets, margin):
         """Gives each net a track level in a channel below the cursor."""
         top = self.cursor - margin - TRACK_WIDTH / 2
-        level = {net: top - index * TRACK_PITCH for index, net in enumerate(sorted(nets))}
+        level = {net: top - index * TRACK_PITCH for index, net in enumerate(self.ordered(nets))}
         self.cursor -= margin + (TRACK_PITCH * (len(nets) - 1) + TRACK_WIDTH + margin if nets else 0)
         return level
 
@@ -391,12 +400,19 @@ class Router:
             self.canvas.via(*sorted(("met3", pin.layer), key=METALS.index), pin.x, y)
             self.tracks.setdefault((pin.net, y), []).append(pin.x)
 
-    def trunks(self, labels):
-        """Joins each net's tracks by a met4 trunk at the left, and labels the nets."""
-        nets = sorted({net for net, _ in self.tracks})
+    def trunks(self, labels, local=()):
+        """Joins each net's tracks by a met4 trunk at the left, and labels the nets.
+
+        A local net's trunk runs instead at the median of its stubs, which
+        keeps its tracks short.
+        """
+        nets = self.ordered({net for net, _ in self.tracks})
         shared = [net for net in nets if sum(key[0] == net for key in self.tracks) > 1]
-        for index, net in enumerate(shared):
-            x = -2.0 - index * TRUNK_PITCH
+        places = {net: -2.0 - index * TRUNK_PITCH for index, net in enumerate(n for n in shared if n not in local)}
+        for net in local:
+            stubs = sorted(x for (name, _), xs in self.tracks.items() if name == net for x in xs)
+            places[net] = stubs[len(stubs) // 2]
+        for net, x in places.items():
             levels = [y for name, y in self.tracks if name == net]
             self.canvas.rect("met4", x - TRUNK_WIDTH / 2, min(levels) - 0.2, x + TRUNK_WIDTH / 2, max(levels) + 0.2)
             for y in levels:
@@ -498,12 +514,71 @@ class Capacitors:
         return pins
 
 
+class Mim:
+    """One MIM capacitor, both plates reached from the channel above."""
+
+    MARGIN = Capacitors.MARGIN
+
+    def __init__(self, device, plate, bottom):
+        self.device, self.plate, self.bottom = device, plate, bottom
+
+    def size(self, layout):
+        box = outline(layout, self.device)
+        return box.width(), box.height()
+
+    def draw(self, canvas, left, middle):
+        box = outline(canvas.layout, self.device)
+        trans = canvas.place(self.device, left - box.left, middle - box.center().y)
+        plate, strip = sorted(boxes(canvas.layout, self.device, "met4", trans), key=lambda b: -b.width())
+        return [Pin(self.plate, plate.center().x, plate.top - 0.5, up=True, layer="met4"),
+                Pin(self.bottom, strip.center().x, strip.top - 0.5, up=True, layer="met4")]
+
+
+class Logic:
+    """A kit logic cell with the kit tap cell at its left, which ties its
+    wells to the rails. Each pin is taken up at its li1 label nearest the
+    middle, because the outer labels leave no room for a met1 pad."""
+
+    TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+    def __init__(self, name, pins, power, ground):
+        self.name, self.pins, self.power, self.ground = name, pins, power, ground
+
+    def size(self, layout):
+        tap, cell = outline(layout, self.TAP), outline(layout, self.name)
+        site = max(b.right for b in boxes(layout, self.TAP, "met1"))
+        return site - tap.left + cell.right, cell.height()
+
+    def draw(self, canvas, left, middle):
+        layout = canvas.layout
+        cell = layout.cell(self.name)
+        tap_trans = canvas.place(self.TAP, left - outline(layout, self.TAP).left, middle - cell.dbbox().center().y)
+        ground, power = sorted(boxes(layout, self.TAP, "met1", tap_trans), key=lambda b: b.center().y)
+        trans = canvas.place(self.name, power.right, tap_trans.disp.y)
+        pins = [Pin(self.power, power.center().x, power.center().y, up=True),
+                Pin(self.ground, ground.center().x, ground.center().y, up=False)]
+        for pin in pins:
+            canvas.via("met1", "met2", pin.x, pin.y)
+
+        points = {}
+        for text in cell.shapes(layout.layer(*LABELS["li"])).each():
+            point = trans * text.dbbox().center()
+            if text.text_string in self.pins:
+                points.setdefault(text.text_string, []).append(point)
+        for name, (net, up) in self.pins.items():
+            point = min(points[name], key=lambda p: abs(p.y - middle))
+            canvas.square("mcon", point.x, point.y, 0.17)
+            canvas.via("met1", "met2", point.x, point.y)
+            pins.append(Pin(net, point.x, point.y, up))
+        return pins
+
+
 # -----------------------------------------------------------------------------
 # Window oscillator core
 # -----------------------------------------------------------------------------
 
-def mos(kind, w, l, fingers=1):
-    return (kind, {"w": w / fingers, "l": l, "nf": fingers, "botc": 0})
+def mos(kind, w, l, fingers=1, **changes):
+    return (kind, {"w": w / fingers, "l": l, "nf": fingers, "botc": 0, **changes})
 
 
 WINDOW_OSC_CORE_DEVICES = {
@@ -594,8 +669,87 @@ def window_osc_core(layout):
     return top
 
 
+# -----------------------------------------------------------------------------
+# Window comparator
+# -----------------------------------------------------------------------------
+
+# The load pair and xm9 have their gate contacts at the bottom, so mirror
+# stays in the lower channel of its row. Gates of 0.5 um keep theirs on top,
+# because the source and drain stubs beside a bottom contact break met2
+# spacing.
+WINDOW_CMP_DEVICES = {
+    "pfet_w2_l2":          mos("pfet_01v8", 2, 2),
+    "pfet_w4_l2x2":        mos("pfet_01v8", 4, 2, 2),
+    "pfet_lvt_w3_l4":      mos("pfet_01v8_lvt", 3, 4),
+    "nfet_lvt_w4_l4":      mos("nfet_01v8_lvt", 4, 4, topc=0, botc=1),
+    "nfet_lvt_w0p42_l0p5": mos("nfet_01v8_lvt", 0.42, 0.5),
+    "nfet_lvt_w0p42_l12":  mos("nfet_01v8_lvt", 0.42, 12, topc=0, botc=1),
+    "nfet_w0p42_l0p5":     mos("nfet_01v8", 0.42, 0.5),
+    "cap_decouple":        ("cap_mim_m3_1", {"w": 20, "l": 20}),
+}
+
+WINDOW_CMP_BUFFER = "sky130_fd_sc_hd__buf_1"
+
+WINDOW_CMP_LABELS = ["vdd", "vss", "vref", "vin", "ibias", "out", "tail", "stage1"]
+
+
+def logic_cells(layout, names):
+    """Copies kit logic cells into the layout."""
+    library = db.Layout()
+    library.read(LOGIC_GDS)
+    for name in names:
+        layout.create_cell(name).copy_tree(library.cell(name))
+
+
+def window_cmp(layout):
+    # Wire capacitance on stage1 and stage2 sets most of the delay, and
+    # coupling between them counts with the stage 2 gain (8 fF of it in
+    # neighbouring tracks gave over 600 ns). stage2 therefore stays in one
+    # channel, at its bottom, and stage1 and mirror are joined over their
+    # stubs instead of at the left.
+    top = layout.create_cell("window_cmp")
+    router = Router(layout, top, order=["stage1", "vss", "mirror", "ibias", "tail", "hyst", "out", "vin", "vref",
+                                        "vdd", "stage2"])
+    logic_cells(layout, [WINDOW_CMP_BUFFER, Logic.TAP])
+
+    # input pair, two units each in ABBA, stage1 inside
+    vin_unit = ("stage1", "vin", "tail")
+    vref_unit = ("mirror", "vref", "tail")
+    dummy_pair = ("tail", "tail", "tail")
+
+    # Bias and tail units. The third tail unit sits three places right of
+    # the diode, against two on its left, so the tail centroid is the diode.
+    dummy_p = ("vdd", "vdd", "vdd")
+    diode = ("ibias", "ibias", "vdd")
+    tail = ("tail", "ibias", "vdd")
+    router.row("window_cmp_pmos", [
+        Units("pfet_lvt_w3_l4", [dummy_pair, vref_unit, vin_unit, vin_unit, vref_unit, dummy_pair], "tail"),
+        Units("pfet_w2_l2", [dummy_p, tail, tail, diode, dummy_p, dummy_p, tail, dummy_p], "vdd"),
+    ])
+
+    # Pair loads under the pair, then hysteresis, second stage and buffer.
+    # The stage 2 load (xm6a and xm6b) is one two-finger device beside xm5
+    # rather than two units of the bias row, so stage2 stays short.
+    dummy_n = ("vss", "vss", "vss")
+    router.row("window_cmp_nmos", [
+        Units("nfet_lvt_w4_l4", [dummy_n, ("mirror", "mirror", "vss"), ("stage1", "mirror", "vss"), dummy_n], "vss"),
+        Units("nfet_w0p42_l0p5", [("stage1", "out", "hyst")], "vss"),
+        Units("nfet_lvt_w0p42_l0p5", [("stage2", "stage1", "stage1"), ("stage2", "stage1", "vss")], "vss"),
+        Units("pfet_w4_l2x2", [("stage2", "ibias", "vdd")], "vdd"),
+        Logic(WINDOW_CMP_BUFFER, {"A": ("stage2", False), "X": ("out", True)}, "vdd", "vss"),
+        Units("nfet_lvt_w0p42_l12", [("hyst", "mirror", "vss")], "vss"),
+    ])
+
+    # bias gate decoupling
+    router.row("window_cmp_cap", [Mim("cap_decouple", "ibias", "vdd")])
+
+    router.trunks(WINDOW_CMP_LABELS, local=["stage1", "mirror"])
+    return top
+
+
 BLOCKS = {
     "window_osc_core": (WINDOW_OSC_CORE_DEVICES, window_osc_core),
+    "window_cmp":      (WINDOW_CMP_DEVICES, window_cmp),
 }
 
 

@@ -39,20 +39,24 @@ The code is the number of ring cycles over the M ramps plus the synchroniser lat
 
 The blocks are in the following files.
 
-| Path                         | Contents                                             |
-|------------------------------|------------------------------------------------------|
-| circuits/ptat_bias.spice     | subthreshold beta-multiplier bias with start-up      |
-| circuits/ring_rail.spice     | folded flipped voltage follower ring rail            |
-| circuits/ring_osc.spice      | current-starved ring, level shifter and clock buffer |
-| circuits/window_osc.spice    | OTA, follower, resistor, mirror, ramp capacitors     |
-| circuits/window_cmp.spice    | two-stage window comparator with hysteresis          |
-| circuits/oneslope_afe.spice  | analog top                                           |
-| logic/oneslope_ctrl.sv       | conversion control                                   |
-| benches/                     | ngspice decks and command benches                    |
-| oneslope/periods.py          | period and ratio extraction                          |
-| signoff/                     | sign-off configuration, locked limits, open items    |
-| doc/                         | design review table and design failures              |
-| runs/                        | recorded results of long runs                        |
+| Path                              | Contents                                                    |
+|-----------------------------------|-------------------------------------------------------------|
+| circuits/ptat_bias.spice          | subthreshold beta-multiplier bias with start-up             |
+| circuits/ring_rail.spice          | folded flipped voltage follower ring rail                   |
+| circuits/ring_osc.spice           | current-starved ring, level shifter and clock buffer        |
+| circuits/window_osc_core.spice    | drawn window core: OTA, follower, resistor, mirror, ramp capacitors |
+| circuits/window_osc.spice         | window block, the core with its sense wire tied             |
+| circuits/window_cmp.spice         | two-stage window comparator with hysteresis (drawn)         |
+| circuits/oneslope_afe.spice       | analog top                                                  |
+| logic/oneslope_ctrl.sv            | conversion control                                          |
+| layout/window_core.py             | klayout.db script that draws the window core and comparator |
+| benches/                          | ngspice decks and command benches                           |
+| oneslope/periods.py               | period and ratio extraction                                 |
+| oneslope/tempco.py                | res_xhigh_po temperature coefficient for bench netlists     |
+| signoff/                          | sign-off configurations, locked limits, open items          |
+| tests/                            | pytest tests, their cases and the planted faults            |
+| doc/                              | design review, design failures, layout pictures             |
+| runs/                             | recorded results of long runs, crossings and attempts       |
 
 ## 3. Use
 
@@ -63,9 +67,13 @@ make convert    # one whole-circuit conversion at tt and 27 °C: code, ratio, co
 make test       # pytest, the logic tests and the sign-off of every configuration
 ```
 
-`make convert` runs the conversion bench, whose figures include `code`, `ratio` (mean ramp over mean ring period, from the waveforms) and `conversion_us`. The block testbenches (`bias_tb`, `ring_tb`, `cmp_tb`) are plain ngspice decks, which also run on their own from benches/ with `ngspice -b`.
+`make convert` runs the conversion bench, whose figures include `code`, `ratio` (mean ramp over mean ring period, from the waveforms) and `conversion_us`. `make test` first draws the window core and the comparator (`make layout`, GDS in build/layout) and extracts them.
 
-The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, and the sky130A kit under /opt/pdk. Python packages are numpy, scipy and pytest, installed into `.venv` by the Makefile.
+ngspice holds the kit's res_xhigh_po flat over temperature. Every bench therefore runs through `benches/scaled.py` or its own script, which copy the sign-off netlist with each resistor body length scaled to the kit's coefficients at the run's corner and temperature (`oneslope/tempco.py`). The block testbenches (`bias_tb`, `ring_tb`, `cmp_tb`, `window_headroom`) are plain ngspice decks, which also run on their own from benches/ with `ngspice -b`. Run so, their resistors are flat, which moves their figures only at the ends of the temperature range. `window_headroom` reads device probes and runs on the schematic alone.
+
+`make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/.
+
+The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, /opt/eda/bin/python3 by default), and the sky130A kit under /opt/pdk. Python packages are numpy, scipy and pytest, installed into `.venv` by the Makefile.
 
 ## 4. Results
 
