@@ -32,9 +32,9 @@ import scaled  # noqa: E402
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RELEASE = 60e-6
 
-# The longest ramp, at ss_cold and -40 C with the resistor coefficient and
-# the extracted core, is about 84 us, so the run ends 1.3 times that after
-# the release.
+# Each run stops at the trip of comparator a. The ceiling is the longest
+# ramp, about 84 us at ss_cold and -40 C with the resistor coefficient and
+# the extracted core, times 1.3 after the release.
 STOP = "170u"
 
 DECK = """* supply: ring-to-window ratio of one ramp
@@ -79,6 +79,7 @@ save v(lclk) v(rst_a) v(cmp_a)
 RUN = """alterparam vsup={supply}
 alterparam ripple={ripple}
 reset
+stop when v(cmp_a) > {trip_level} when time > {armed}
 tran 20n {stop}
 wrdata {name}.txt v(lclk) v(rst_a) v(cmp_a)
 """
@@ -119,7 +120,8 @@ def main(mode):
         deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
                            kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
                            release=RELEASE, release_end=RELEASE + 2e-9,
-                           runs=RUN.format(name=name, supply=supply, ripple=ripple, stop=STOP))
+                           runs=RUN.format(name=name, supply=supply, ripple=ripple, stop=STOP,
+                                           trip_level=0.9 * supply, armed=RELEASE + 1e-6))
         (run / "run.sp").write_text(deck)
         log = open(run / "run.log", "w")
         processes[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
