@@ -355,12 +355,14 @@ class Router:
     and below a row, and met4 trunks at the left joining the channels.
 
     Tracks run down each channel, and trunks out from the rows, in
-    alphabetical order or else in the order given.
+    alphabetical order or else in the order given. A channel leaves one
+    empty track ahead of the first apart net that follows other nets.
     """
 
-    def __init__(self, layout, top, order=()):
+    def __init__(self, layout, top, order=(), apart=(), pitch=TRACK_PITCH):
         self.layout, self.top = layout, top
         self.rank = {net: index for index, net in enumerate(order)}
+        self.apart, self.pitch = set(apart), pitch
         self.canvas = Canvas(layout, top)
         self.cursor = 0.0
         self.tracks = {}          # (net, y): x of each stub
@@ -371,8 +373,14 @@ class Router:
     def channel(self, nets, margin):
         """Gives each net a track level in a channel below the cursor."""
         top = self.cursor - margin - TRACK_WIDTH / 2
-        level = {net: top - index * TRACK_PITCH for index, net in enumerate(self.ordered(nets))}
-        self.cursor -= margin + (TRACK_PITCH * (len(nets) - 1) + TRACK_WIDTH + margin if nets else 0)
+        slots, slot = {}, 0
+        for index, net in enumerate(self.ordered(nets)):
+            if index and net in self.apart and not any(other in self.apart for other in slots):
+                slot += 1
+            slots[net] = slot
+            slot += 1
+        level = {net: top - place * self.pitch for net, place in slots.items()}
+        self.cursor -= margin + (self.pitch * (slot - 1) + TRACK_WIDTH + margin if nets else 0)
         return level
 
     def row(self, name, groups):
@@ -673,14 +681,14 @@ def window_osc_core(layout):
 # Window comparator
 # -----------------------------------------------------------------------------
 
-# The load pair and xm9 have their gate contacts at the bottom, so mirror
-# stays in the lower channel of its row. Gates of 0.5 um keep theirs on top,
-# because the source and drain stubs beside a bottom contact break met2
-# spacing.
+# The input pair, the load pair and xm9 have their gate contacts at the
+# bottom, so the tail and mirror each stay in the lower channel of their
+# row. Gates of 0.5 um keep theirs on top, because the source and drain
+# stubs beside a bottom contact break met2 spacing.
 WINDOW_CMP_DEVICES = {
     "pfet_w2_l2":          mos("pfet_01v8", 2, 2),
     "pfet_w4_l2x2":        mos("pfet_01v8", 4, 2, 2),
-    "pfet_lvt_w3_l4":      mos("pfet_01v8_lvt", 3, 4),
+    "pfet_lvt_w3_l4":      mos("pfet_01v8_lvt", 3, 4, topc=0, botc=1),
     "nfet_lvt_w4_l4":      mos("nfet_01v8_lvt", 4, 4, topc=0, botc=1),
     "nfet_lvt_w0p42_l0p5": mos("nfet_01v8_lvt", 0.42, 0.5),
     "nfet_lvt_w0p42_l12":  mos("nfet_01v8_lvt", 0.42, 12, topc=0, botc=1),
@@ -689,6 +697,7 @@ WINDOW_CMP_DEVICES = {
 }
 
 WINDOW_CMP_BUFFER = "sky130_fd_sc_hd__buf_1"
+CMP_TRACK_PITCH   = 1.00
 
 WINDOW_CMP_LABELS = ["vdd", "vss", "vref", "vin", "ibias", "out", "tail", "stage1"]
 
@@ -705,11 +714,16 @@ def window_cmp(layout):
     # Wire capacitance on stage1 and stage2 sets most of the delay, and
     # coupling between them counts with the stage 2 gain (8 fF of it in
     # neighbouring tracks gave over 600 ns). stage2 therefore stays in one
-    # channel, at its bottom, and stage1 and mirror are joined over their
-    # stubs instead of at the left.
+    # channel, two tracks from stage1, and stage1 and mirror are joined over
+    # their stubs instead of at the left.
+    #
+    # The tail, mirror and stage1 follow the supply through any coupling to
+    # vdd or ibias, and 10 fF of each on the tail moved the trip by 80 ns
+    # under 100 mV of supply ripple. Their tracks therefore run first in
+    # each channel, and the supply nets keep one empty track away.
     top = layout.create_cell("window_cmp")
-    router = Router(layout, top, order=["stage1", "vss", "mirror", "ibias", "tail", "hyst", "out", "vin", "vref",
-                                        "vdd", "stage2"])
+    router = Router(layout, top, order=["tail", "vin", "vref", "stage1", "mirror", "hyst", "stage2", "vss", "ibias",
+                                        "vdd", "out"], apart=["vss", "ibias", "vdd", "out"], pitch=CMP_TRACK_PITCH)
     logic_cells(layout, [WINDOW_CMP_BUFFER, Logic.TAP])
 
     # input pair, two units each in ABBA, stage1 inside
