@@ -80,11 +80,22 @@ pytest: venv extract
 logic-test:
 	$(MAKE) -C logic test
 
+# The configurations run side by side, each on every core, and their
+# reports are printed in turn once all have finished.
+CORES := $(shell nproc)
+
 signoff: venv logic layout
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		( PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(CORES) $$config \
+			> build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+		[ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

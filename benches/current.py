@@ -10,6 +10,7 @@ part has its own supply source, and the figure is their sum.
 """
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -81,7 +82,7 @@ print idd_analog_ua
 # -----------------------------------------------------------------------------
 
 LOGIC = """* current: gate-level logic over 20 counting cycles
-.include {header}
+.include {logic_header}
 .include {netlist}
 .include {kit}
 .include {root}/build/logic/oneslope_ctrl_gl.spice
@@ -143,7 +144,14 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist, _, _ = scaled.scaled_netlist(folder)
-    values = dict(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
+
+    # The gate-level run starts its operating point with direct Newton. From
+    # a gmin-stepped operating point it released no capacitor within 65 us,
+    # and from direct Newton it releases at 22 us.
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    logic_header = folder / "header_logic.spice"
+    logic_header.write_text(re.sub(r"\bnoopiter\b", "", header))
+    values = dict(header=os.environ["SIGNOFF_HEADER"], logic_header=logic_header, netlist=netlist,
                   kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
                   half=vdd / 2, digital_bits=" ".join("d" + bit for bit in BITS),
                   analog_bits=" ".join(f"code_{bit}" for bit in range(16)))

@@ -89,7 +89,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R15
      - On a clean clone on 8 cores the supply bench at ff_hot and 125 °C did not finish within its 15 minutes, and the whole sign-off took 26 minutes and 120 CPU-minutes.
      - serious
-     - The supply points run as separate single-threaded ngspice processes, side by side, and every bench's ``minutes`` is three times its slowest run measured with all benches running at once.
+     - The supply points run as separate single-threaded ngspice processes, side by side, and each stops at its comparator's trip. The two current shares also run side by side, and every bench's ``minutes`` is at least three times its slowest run measured with all benches running at once.
      - ``runs/cpu.rst``, measured on a clean clone with an empty HOME.
    * - R16
      - The figures at -40 and 125 °C came from flat resistors, and ``discharge_settle`` was held to four cycles of the flat-resistor ring.
@@ -99,8 +99,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R17
      - The comparator pair leaves triode at each ramp start and draws a fixed charge, which lengthens the ramp by a share that falls with VREF, so ``vref_ramp_change`` is missed at ff_hot.
      - serious
-     - See the third attempt in ``runs/attempts.rst``.
-     - ``window_vref`` at five seeds of every corner.
+     - The comparator pair is a quarter of its former area (6/4 µm), so it draws about a quarter of the charge (runs/attempts.rst, attempt 3).
+     - ``window_vref`` at five seeds of every corner (0.70 % at worst), and own row ``vref_ramp_change_low_supply`` at ff, 125 °C and 1.62 V.
    * - R18
      - Both resistors used w = 1, which the kit neither draws nor characterises, and the ramp capacitors were single 49 µm MIMs, which its generator refuses.
      - serious
@@ -129,8 +129,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R23
      - pfet followers ahead of the pfet comparator pair leave its tail about 1.91 V to find at ss_cold, 1.62 V and -40 °C.
      - serious
-     - Not taken. See the third attempt on ``vref_ramp_change``.
-     - ``cmp_tb`` prints the tail margin at ss_cold, 1.62 V and -40 °C.
+     - No followers were added, because the smaller pair met the VREF row alone.
+     - ``cmp_tb`` prints the tail margin at ss_cold, 1.62 V and -40 °C (0.34 V with the smaller pair).
    * - R24
      - 180 CPU-minutes for this work would leave too little of 260 for the model, agreement and faults that follow.
      - serious

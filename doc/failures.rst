@@ -144,11 +144,23 @@ The figures in each section come from the testbench of that block, run through `
 5.9 Conversion without the compiled logic
    A conversion run before ``make logic`` found no Icarus image, ran to its 320 µs ceiling and printed no code. The post step refuses such a run, and ``make convert`` and ``make signoff`` build the logic first.
 
-6. Window core layout
-=====================
+5.10 Gate-level logic from a gmin-stepped start
+   With every operating point started by gmin stepping (5.7), the gate-level logic of the current bench released no capacitor within 65 µs, so the logic share had no figure. That run alone starts with direct Newton again, and releases at 22 µs.
+
+5.11 Supply points past their time limit
+   On a clean clone with every bench running at once, four of the six supply runs did not finish within 15 minutes, because each point ran a fixed 170 µs and the extracted core and the faster ring at 125 °C made each step dearer. Each point is now its own single-threaded process and stops at its comparator's trip.
+
+6. Window core and comparator layout
+====================================
 
 6.1 Sizes clamped by the generators
    Magic's device generators clamp a size that they refuse (a 40 µm MIM side comes out as 30 µm) and still exit without error. The layout script checks every generated device against ``sky130::DEVICE_check`` and stops on any changed value.
 
 6.2 Ramp plates across the array
    Top-plate lines that crossed the interleaved capacitor array coupled 65 fF between ``vcap_a`` and ``vcap_b``. Each plate is now reached from outside the array, which leaves 28 fF.
+
+6.3 Comparator delay from stage coupling
+   The first comparator layout took 642 ns at tt and 906 ns at ss_cold, because 7.9 fF between neighbouring stage1 and stage2 tracks fed the output back into the first stage. stage2 now keeps to its own channel two tracks from stage1, which leaves 0.3 fF and 170 ns at tt.
+
+6.4 Comparator tail on the supply
+   Extracted, the comparator moved its trip by up to 105 ns at tt under the 100 mV, 1 MHz supply ripple (31 ns on the schematic), and the ripple row read 0.41 °C. The tail track ran between the vdd and ibias tracks, which coupled 22 fF of supply edges onto the tail, and the tail's n-well capacitance to ground turned that into a differential kick. The tail now has its own channel away from the supply group (4.4 fF to vdd, 1.2 fF to ibias), the trip moves 60 ns and the row reads 0.229 °C.

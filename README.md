@@ -77,18 +77,26 @@ The project needs the `signoff` command, the project's sign-off tool, which is i
 
 ## 4. Results
 
-The figures below come from the schematic with estimated wire loads, not yet from an extracted layout. The resistor temperature coefficient is absent in these ngspice runs, because the kit's res_xhigh_po is behavioural there. Each figure names the `signoff sim` bench and corner that printed it.
+Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads. Each figure names the `signoff sim` bench and corner that printed it, and the run behind the table is `make test` on a clean clone (runs/cpu.rst).
 
-| Figure                                   | Value                                   | Bench, corner                 |
-|------------------------------------------|-----------------------------------------|-------------------------------|
-| Code at M = 2, 27 °C                     | 78 (ratio 37.59, code_error 0)          | conversion, tt                |
-| Conversion time from start at M = 2      | 118 µs at tt, 161 µs at ss_cold         | conversion, tt and ss_cold    |
-| Ring frequency                           | 717 kHz at 27 °C                        | conversion, tt                |
-| Ramp, release to trip                    | 52.5 µs at 27 °C                        | conversion, tt                |
-| code_error at every corner, -40 and 125 °C | 0 counts                              | conversion                    |
-| Supply error, 1.62 to 1.98 V             | 0.30 °C worst (limit 1.5 °C)            | supply, every corner          |
-| Ripple shift                             | 0.021 °C (limit 0.3 °C)                 | ripple, tt                    |
-| Ramp change for VREF 0.45 to 0.55 V      | 0.53 % at tt, 1.39 % at ff_hot (limit 1 %, missed) | window_vref, 5 samples |
-| Supply current at 1.8 V, 27 °C           | 5.28 µA (analog 3.15, logic 2.13)       | current, tt                   |
+| Figure                                     | Value                                         | Bench, corner                  |
+|--------------------------------------------|-----------------------------------------------|--------------------------------|
+| Code at M = 2, 27 °C                       | @CODE@                                        | conversion, tt                 |
+| Conversion time from start at M = 2        | @CONV@                                        | conversion, tt and ss_cold     |
+| Ring frequency                             | @RING@                                        | conversion, tt                 |
+| Ramp, release to trip                      | @RAMP@                                        | conversion, tt                 |
+| code_error at every corner, -40 and 125 °C | @CODEERR@                                     | conversion                     |
+| Supply error, 1.62 to 1.98 V               | @SUPPLY@                                      | supply, every corner           |
+| Ripple shift                               | @RIPPLE@                                      | ripple, tt                     |
+| Ramp change for VREF 0.45 to 0.55 V        | @VREF@                                        | window_vref, 5 samples a corner |
+| Supply current at 1.8 V, 27 °C             | @IDD@                                         | current, tt                    |
+| Window loop phase margin                   | @WLOOP@                                       | window_loop, every corner      |
+| Comparator delay and rising threshold      | @CMP@                                         | cmp_tb, window_cmp.toml        |
 
-The rows that are not met, and the parts that are not built yet (the model, the logic testbench and flow, the layout and the datasheet), stand in `signoff/pending`. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
+The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator @CMPAREA@ µm².
+
+![window core](doc/window_osc_core.png)
+
+![comparator](doc/window_cmp.png)
+
+The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. The parts that are not built yet stand in `signoff/pending`: the model with its trim and noise estimate (rows inaccuracy, resolution and model_agreement), the logic testbench, reset test and routed flow (five rows), the two circuit faults and the logic fault, the datasheet, and the recorded transistor runs for findings R1 and R9. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
