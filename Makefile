@@ -80,22 +80,15 @@ pytest: venv extract
 logic-test:
 	$(MAKE) -C logic test
 
-# The configurations run side by side, each on every core, and their
-# reports are printed in turn once all have finished.
-CORES := $(shell nproc)
+# The drawn blocks' configurations are short, so they run first.
+CORES   := $(shell nproc)
+ORDERED := $(filter-out signoff/oneslope.toml,$(CONFIGS)) $(filter signoff/oneslope.toml,$(CONFIGS))
 
 signoff: venv logic layout
-	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		( PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(CORES) $$config \
-			> build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
-		[ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || status=1; \
-	done; exit $$status
+	@for config in $(ORDERED); do \
+		echo "== signoff run $$config"; \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(CORES) $$config || exit 1; \
+	done
 
 pending:
 	@echo "== signoff/pending"

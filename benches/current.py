@@ -10,7 +10,6 @@ part has its own supply source, and the figure is their sum.
 """
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -82,7 +81,7 @@ print idd_analog_ua
 # -----------------------------------------------------------------------------
 
 LOGIC = """* current: gate-level logic over 20 counting cycles
-.include {logic_header}
+.include {header}
 .include {netlist}
 .include {kit}
 .include {root}/build/logic/oneslope_ctrl_gl.spice
@@ -100,8 +99,11 @@ xdummy_ota   ibias_ota   ibias_ota   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=
 xdummy_cmp_a ibias_cmp_a ibias_cmp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdummy_cmp_b ibias_cmp_b ibias_cmp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-vrst_n host_rst_n 0 pwl(0 0 10u 0 10.002u {vdd})
-vstart host_start 0 pwl(0 0 12u 0 12.002u {vdd})
+* The gate-level logic leaves reset once the ring has settled, 30 us after
+* power-up. Released at 10 us, during the ring's start-up, it released no
+* capacitor within 65 us.
+vrst_n host_rst_n 0 pwl(0 0 30u 0 30.002u {vdd})
+vstart host_start 0 pwl(0 0 32u 0 32.002u {vdd})
 xdrv_rst_n host_rst_n 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 xdrv_start host_start 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
 
@@ -110,7 +112,7 @@ xlogic vdd_logic 0 clk rst_n start 0 0 0 0 rst_a rst_b {analog_bits} done oneslo
 .control
 set num_threads=1
 save v(clk) v(rst_a) i(vlogic)
-tran 20n 65u
+tran 20n 90u
 meas tran release when v(rst_a)={half} fall=1
 meas tran first when v(clk)={half} rise=1 td=$&release
 meas tran last when v(clk)={half} rise=21 td=$&release
@@ -145,13 +147,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist, _, _ = scaled.scaled_netlist(folder)
 
-    # The gate-level run starts its operating point with direct Newton. From
-    # a gmin-stepped operating point it released no capacitor within 65 us,
-    # and from direct Newton it releases at 22 us.
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    logic_header = folder / "header_logic.spice"
-    logic_header.write_text(re.sub(r"\bnoopiter\b", "", header))
-    values = dict(header=os.environ["SIGNOFF_HEADER"], logic_header=logic_header, netlist=netlist,
+    values = dict(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
                   kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
                   half=vdd / 2, digital_bits=" ".join("d" + bit for bit in BITS),
                   analog_bits=" ".join(f"code_{bit}" for bit in range(16)))

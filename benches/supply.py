@@ -110,10 +110,10 @@ def main(mode):
     else:
         raise ValueError(f"unknown mode {mode!r}")
 
-    # Each point is its own single-threaded ngspice process in its own
-    # folder, so the points run side by side.
+    # Each point is its own single-threaded ngspice run in its own folder.
+    # The points of one run go one after another, because the sign-off
+    # already runs the six corners and temperatures side by side.
     netlist, _, _ = scaled.scaled_netlist(folder)
-    processes = {}
     for name, supply, ripple in points:
         run = folder / name
         run.mkdir(exist_ok=True)
@@ -123,14 +123,11 @@ def main(mode):
                            runs=RUN.format(name=name, supply=supply, ripple=ripple, stop=STOP,
                                            trip_level=0.9 * supply, armed=RELEASE + 1e-6))
         (run / "run.sp").write_text(deck)
-        log = open(run / "run.log", "w")
-        processes[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
-                                            stderr=subprocess.STDOUT), log)
-    for name, (process, log) in processes.items():
-        process.wait()
-        log.close()
-        if process.returncode != 0:
-            raise RuntimeError(f"{name}: ngspice exited with {process.returncode}, see {name}/run.log")
+        with open(run / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise RuntimeError(f"{name}: ngspice exited with {result.returncode}, see {name}/run.log")
 
     ratios = {name: ratio_of(folder / name / f"{name}.txt", supply) for name, supply, _ in points}
     for name, ratio in ratios.items():

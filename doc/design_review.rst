@@ -89,7 +89,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R15
      - On a clean clone on 8 cores the supply bench at ff_hot and 125 °C did not finish within its 15 minutes, and the whole sign-off took 26 minutes and 120 CPU-minutes.
      - serious
-     - The supply points run as separate single-threaded ngspice processes, side by side, and each stops at its comparator's trip. The two current shares also run side by side, and every bench's ``minutes`` is at least three times its slowest run measured with all benches running at once.
+     - Each supply point is a separate single-threaded ngspice run that stops at its comparator's trip, the sign-off runs on every core, the two current shares run side by side, and every bench's ``minutes`` is at least three times its slowest run measured with all benches running at once.
      - ``runs/cpu.rst``, measured on a clean clone with an empty HOME.
    * - R16
      - The figures at -40 and 125 °C came from flat resistors, and ``discharge_settle`` was held to four cycles of the flat-resistor ring.
