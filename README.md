@@ -77,23 +77,23 @@ The project needs the `signoff` command, the project's sign-off tool, which is i
 
 ## 4. Results
 
-Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads. Each figure names the `signoff sim` bench and corner that printed it, and the run behind the table is `make test` on a clean clone (runs/cpu.rst).
+Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads. Each figure names the bench and corner that printed it. The conversion, supply, VREF and loop figures are from `make test` on a clean clone of commit "Run the two current shares side by side on the scaled netlist, and check the layout tools in CI" (runs/tempco.rst), which still simulated the comparator from its schematic. The ripple and comparator figures are from `signoff sim signoff/oneslope.toml ripple --corner tt` and `signoff run signoff/window_cmp.toml` with both blocks extracted. The supply current is from the design before the resistor resize, because the gate-level run of the current bench on the present netlist did not release a capacitor (doc/failures.rst, 5.10).
 
 | Figure                                     | Value                                         | Bench, corner                  |
 |--------------------------------------------|-----------------------------------------------|--------------------------------|
-| Code at M = 2, 27 °C                       | @CODE@                                        | conversion, tt                 |
-| Conversion time from start at M = 2        | @CONV@                                        | conversion, tt and ss_cold     |
-| Ring frequency                             | @RING@                                        | conversion, tt                 |
-| Ramp, release to trip                      | @RAMP@                                        | conversion, tt                 |
-| code_error at every corner, -40 and 125 °C | @CODEERR@                                     | conversion                     |
-| Supply error, 1.62 to 1.98 V               | @SUPPLY@                                      | supply, every corner           |
-| Ripple shift                               | @RIPPLE@                                      | ripple, tt                     |
-| Ramp change for VREF 0.45 to 0.55 V        | @VREF@                                        | window_vref, 5 samples a corner |
-| Supply current at 1.8 V, 27 °C             | @IDD@                                         | current, tt                    |
-| Window loop phase margin                   | @WLOOP@                                       | window_loop, every corner      |
-| Comparator delay and rising threshold      | @CMP@                                         | cmp_tb, window_cmp.toml        |
+| Code at M = 2, 27 °C                       | 82 (ratio 39.76, code_error 0)                                        | conversion, tt                 |
+| Conversion time from start at M = 2        | 123 µs at tt, 203 µs at ss_cold and -40 °C                                        | conversion, tt and ss_cold     |
+| Ring frequency                             | 720 kHz at 27 °C                                        | conversion, tt                 |
+| Ramp, release to trip                      | 55.2 µs at 27 °C                                        | conversion, tt                 |
+| code_error at every corner, -40 and 125 °C | 0 counts                                     | conversion                     |
+| Supply error, 1.62 to 1.98 V               | 0.30 °C worst (limit 1.5 °C)                                      | supply, every corner           |
+| Ripple shift                               | 0.229 °C (limit 0.3 °C)                                      | ripple, tt                     |
+| Ramp change for VREF 0.45 to 0.55 V        | 0.70 % worst (limit 1 %)                                        | window_vref, 5 samples a corner |
+| Supply current at 1.8 V, 27 °C             | 5.29 µA on the former netlist (analog 3.16, logic 2.13)                                         | current, tt                    |
+| Window loop phase margin                   | 71.8° worst (limit 45°)                                       | window_loop, every corner      |
+| Comparator delay and rising threshold      | 235 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF                                         | cmp_tb, window_cmp.toml        |
 
-The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator @CMPAREA@ µm².
+The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator 4,174 µm².
 
 ![window core](doc/window_osc_core.png)
 
