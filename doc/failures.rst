@@ -144,8 +144,8 @@ The figures in each section come from the testbench of that block, run through `
 5.9 Conversion without the compiled logic
    A conversion run before ``make logic`` found no Icarus image, ran to its 320 µs ceiling and printed no code. The post step refuses such a run, and ``make convert`` and ``make signoff`` build the logic first.
 
-5.10 Gate-level logic released during the ring's start-up
-   After the resistor resize, the gate-level logic of the current bench, taken out of reset at 10 µs while the ring was still starting, released no capacitor within 65 µs, so the logic share had no figure. The same run on the former netlist still gave 2.13 µA. Its reset now ends at 30 µs, once the ring has settled.
+5.10 Gate-level logic of the current bench (open)
+   After the resistor resize, the gate-level logic of the current bench, taken out of reset at 10 µs, released no capacitor within 65 µs, so the logic share had no figure. The same run on the former netlist still gives 2.13 µA. With its reset ending at 30 µs the logic releases at 40 µs, but a trial run read 14.6 µA for the logic share, far above the former figure, which points at a clock or input that no longer switches rail to rail. The cause is not found yet.
 
 5.11 Supply points past their time limit
    On a clean clone with every bench running at once, four of the six supply runs did not finish within 15 minutes, because each point ran a fixed 170 µs and the extracted core and the faster ring at 125 °C made each step dearer. Each point is now its own single-threaded process and stops at its comparator's trip.

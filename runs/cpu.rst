@@ -2,70 +2,70 @@
 Bench CPU times
 ================
 
-The times below are from the first whole ``make test`` on a clean clone, commit "Record the attempts on missed rows, list open items, and state results", on 8 cores. The sign-off report gives only the whole spec check (826 s of wall time), so each run's time is taken from its run folder, from the first file written to the last. Every ngspice run is single-threaded, so these are CPU minutes. The whole ``make test`` took 14.0 minutes of wall time and 57.6 CPU minutes, against a budget of 200.
+The times below are from ``bash .ci/run`` with an empty HOME on a clean clone of commit "Run the supply points in turn within each run, run the drawn blocks' configurations first, and take the gate-level logic out of reset after the ring has settled", on 8 cores, with the sign-off at ``-j 8``. Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one single-threaded run on a fully loaded machine. The record was taken while the models configuration was still running: the supply runs at ff_hot and the current run had not finished, so their figures are lower bounds, and the whole wall time and CPU total of this run are not recorded yet. The earlier clean-clone run of commit "Run the two current shares side by side on the scaled netlist, and check the layout tools in CI" took 35 minutes of wall time and 112 CPU-minutes and failed on time-outs of the supply, ripple and VREF benches, which led to the present ``minutes`` values.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration, bench
      - Runs
      - Total (min)
      - Slowest run (min)
      - Slowest at
      - minutes
-   * - supply
+   * - oneslope, supply
      - 6
-     - 25.33
-     - 6.76
+     - 78.4 or more
+     - 20.2 or more
      - ff_hot, 125 °C
-     - 15
-   * - conversion
+     - 30
+   * - oneslope, conversion
      - 7
-     - 10.90
-     - 1.96
-     - ff_hot, 125 °C
-     - 10
-   * - current
+     - 36.2
+     - 7.3
+     - tt
+     - 20
+   * - oneslope, window_vref
+     - 16
+     - 29.7
+     - 2.2
+     - tt, sample 1
+     - 8
+   * - oneslope, window_tb
+     - 12
+     - 11.8
+     - 1.1
+     - ff_hot, -40 °C, 1.62 V
+     - 8
+   * - oneslope, ripple
      - 1
-     - 10.55
-     - 10.55
+     - 8.1
+     - 8.1
+     - tt
+     - 20
+   * - oneslope, current
+     - 1
+     - not finished
+     - not finished
      - tt
      - 30
-   * - window_vref
-     - 15
-     - 5.08
-     - 0.38
-     - tt, sample 5
+   * - oneslope, rail_loop, bias_startup, window_loop
+     - 18
+     - 1.3
+     - 0.12
+     - ss_cold, -40 °C
      - 3
-   * - ripple
-     - 1
-     - 2.74
-     - 2.74
-     - tt
+   * - window_cmp, cmp_tb
+     - 3
+     - 7.6
+     - 2.6
+     - ss_cold
      - 10
-   * - window_tb
-     - 12
-     - 2.47
-     - 0.25
-     - ss_cold, 125 °C, 1.98 V
-     - 2
-   * - rail_loop
+   * - window_osc_core, window_loop
      - 6
-     - 0.28
-     - 0.06
-     - ff_hot, -40 °C
-     - 1
-   * - bias_startup
-     - 6
-     - 0.21
-     - 0.04
+     - 0.5
+     - 0.10
      - tt, -40 °C
      - 1
-   * - window_loop
-     - 6
-     - 0.13
-     - 0.03
-     - ff_hot, -40 °C
-     - 1
 
-The current bench spends about five minutes of its time setting up the gate-level netlist, before its transient starts (a 4 µs probe of that netlist took 375 s, of which 51 s were analysis).
+The supply bench is the largest share and sets the wall time. The budget of 30 minutes of wall time and 150 CPU-minutes is not shown to hold by this record.
