@@ -99,9 +99,9 @@ xdummy_ota   ibias_ota   ibias_ota   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=
 xdummy_cmp_a ibias_cmp_a ibias_cmp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdummy_cmp_b ibias_cmp_b ibias_cmp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The gate-level logic leaves reset once the ring has settled, 30 us after
-* power-up. Released at 10 us, during the ring's start-up, it released no
-* capacitor within 65 us.
+* The gate-level logic leaves reset 30 us after power-up. Taken out of reset
+* at 10 us, it released no capacitor within 65 us, and at 30 us it releases
+* at 40 us. The cause is open (doc/failures.rst, 5.10).
 vrst_n host_rst_n 0 pwl(0 0 30u 0 30.002u {vdd})
 vstart host_start 0 pwl(0 0 32u 0 32.002u {vdd})
 xdrv_rst_n host_rst_n 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
