@@ -4,9 +4,17 @@
 """Mean supply current of the analog blocks and of the gate-level logic.
 
 The analog share is the mean over the first whole ramp of a conversion, with
-the control RTL in Icarus. The logic share is the mean over 20 counting
-cycles of the synthesised kit-cell netlist, clocked by the ring block. Each
-part has its own supply source, and the figure is their sum.
+the control RTL in Icarus; the same run measures the ring period. The logic
+share is the mean over 10 counting cycles of the synthesised kit-cell
+netlist, clocked at 1.4 us through a kit buffer, scaled to the ring period
+(its switching current goes with the clock rate). Each part has its own
+supply source, and the figure is their sum.
+
+In transistor-level runs the kit flip-flops of this netlist were seen to
+change state with their clock steady, in runs clocked by the ring block and
+in most runs clocked from a pulse source (doc/failures.rst, 5.10). This deck
+follows the RTL's sequence, and the bench fails unless the capacitor is
+released at the seventh clock edge after the start, as in the RTL.
 """
 
 import os
@@ -22,6 +30,7 @@ import scaled  # noqa: E402
 
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BITS = [f"c{bit}" for bit in range(15, -1, -1)]
+CLOCK_NS = 1400.0
 
 # -----------------------------------------------------------------------------
 # Analog share
@@ -65,13 +74,17 @@ azero zero digital_zero
 
 .control
 set num_threads=1
-save v(rst_a) v(cmp_a) i(vanalog)
+save v(clk) v(rst_a) v(cmp_a) i(vanalog)
 tran 20n 130u
 meas tran release when v(rst_a)={half} fall=1
 meas tran trip when v(cmp_a)={half} rise=1 td=$&release
 meas tran idd avg i(vanalog) from=$&release to=$&trip
+meas tran clk_first when v(clk)={half} rise=2 td=$&release
+meas tran clk_last when v(clk)={half} rise=22 td=$&release
 let idd_analog_ua = idd * 1e6
+let ring_period_ns = (clk_last - clk_first) / 20 * 1e9
 print idd_analog_ua
+print ring_period_ns
 .endc
 .end
 """
@@ -80,45 +93,32 @@ print idd_analog_ua
 # Logic share
 # -----------------------------------------------------------------------------
 
-LOGIC = """* current: gate-level logic over 20 counting cycles
+LOGIC = """* current: gate-level logic over 10 counting cycles
 .include {header}
-.include {netlist}
 .include {kit}
 .include {root}/build/logic/oneslope_ctrl_gl.spice
-
-vsupply supply  0 pwl(0 0 1u 0 3u {vdd})
-rsupply supply  vdd 1
-vlogic  vdd_logic 0 {vdd}
-vsource vref_in 0 {vref}
-rref    vref_in vref 10k
-
-xbias vdd 0 ibias_ring ibias_rail ibias_ota ibias_cmp_a ibias_cmp_b ptat_bias
-xrail vdd 0 vref ibias_rail rail ring_rail
-xring vdd 0 rail ibias_ring clk ring_osc
-xdummy_ota   ibias_ota   ibias_ota   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdummy_cmp_a ibias_cmp_a ibias_cmp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdummy_cmp_b ibias_cmp_b ibias_cmp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* The gate-level logic leaves reset 30 us after power-up. Taken out of reset
-* at 10 us, it released no capacitor within 65 us, and at 30 us it releases
-* at 40 us. The cause is open (doc/failures.rst, 5.10).
-vrst_n host_rst_n 0 pwl(0 0 30u 0 30.002u {vdd})
-vstart host_start 0 pwl(0 0 32u 0 32.002u {vdd})
+vlogic vdd_logic 0 {vdd}
+vdd vdd 0 {vdd}
+vclk clk_in 0 pulse(0 {vdd} 1u 1n 1n 0.7u 1.4u)
+xb clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
+vrst_n host_rst_n 0 pwl(0 0 2u 0 2.002u {vdd})
+vstart host_start 0 pwl(0 0 4u 0 4.002u {vdd})
 xdrv_rst_n host_rst_n 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 xdrv_start host_start 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
-
 xlogic vdd_logic 0 clk rst_n start 0 0 0 0 rst_a rst_b {analog_bits} done oneslope_ctrl_gl
-
 .control
 set num_threads=1
-save v(clk) v(rst_a) i(vlogic)
-tran 20n 90u
+save v(clk) v(rst_a) i(vlogic) i(vdd)
+tran 20n 30u
 meas tran release when v(rst_a)={half} fall=1
 meas tran first when v(clk)={half} rise=1 td=$&release
-meas tran last when v(clk)={half} rise=21 td=$&release
-meas tran idd avg i(vlogic) from=$&first to=$&last
-let idd_logic_ua = -idd * 1e6
+meas tran last when v(clk)={half} rise=11 td=$&release
+meas tran idd_core avg i(vlogic) from=$&first to=$&last
+meas tran idd_clock avg i(vdd) from=$&first to=$&last
+let idd_logic_ua = -(idd_core + idd_clock) * 1e6
+let release_cycles = (release - 4.002e-6) / 1.4e-6
 print idd_logic_ua
+print release_cycles
 .endc
 .end
 """
@@ -131,15 +131,19 @@ def start(folder, name, text):
                             stderr=subprocess.STDOUT, text=True)
 
 
-def finish(folder, name, process):
+def finish(folder, name, process, *figures):
     output, _ = process.communicate()
     (folder / f"{name}.log").write_text(output)
-    figure = f"idd_{name}_ua"
+    found = {}
     for line in output.splitlines():
-        if line.strip().startswith(figure):
-            return float(line.split("=")[1])
-    raise RuntimeError(f"{name}: ngspice printed no {figure} (exit {process.returncode}), "
-                       f"see {folder / (name + '.log')}")
+        key, _, value = line.partition("=")
+        if key.strip() in figures:
+            found[key.strip()] = float(value)
+    missing = [figure for figure in figures if figure not in found]
+    if missing:
+        raise RuntimeError(f"{name}: ngspice printed no {', '.join(missing)} (exit {process.returncode}), "
+                           f"see {folder / (name + '.log')}")
+    return [found[figure] for figure in figures]
 
 
 def main():
@@ -156,8 +160,14 @@ def main():
     # The two shares are separate single-threaded runs, side by side.
     runs = {name: start(folder, name, deck.format(**values))
             for name, deck in (("analog", ANALOG), ("logic", LOGIC))}
-    analog = finish(folder, "analog", runs["analog"])
-    logic = finish(folder, "logic", runs["logic"])
+    analog, period = finish(folder, "analog", runs["analog"], "idd_analog_ua", "ring_period_ns")
+    logic_at_clock, cycles = finish(folder, "logic", runs["logic"], "idd_logic_ua", "release_cycles")
+    # Start is sampled at the first edge after it rises, 0.8 of a cycle later.
+    if not 6.5 <= cycles <= 7.5:
+        raise RuntimeError(f"logic: the capacitor was released {cycles:.2f} cycles after the start, "
+                           "not at the seventh edge as in the RTL")
+    logic = logic_at_clock * CLOCK_NS / period
+    print(f"ring_period_ns = {period:.2f}")
     print(f"idd_analog_ua = {analog:.3f}")
     print(f"idd_logic_ua = {logic:.3f}")
     print(f"idd_ua = {analog + logic:.3f}")

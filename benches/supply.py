@@ -5,8 +5,10 @@
 
 The netlist's res_xhigh_po bodies are scaled to the run's temperature.
 
-Each run powers the analog top up, releases capacitor a from a kit buffer
-and lets comparator a trip it. The ratio is the ramp over the mean ring
+Each run starts from the operating point at its supply, with the ring
+kicked out of its balanced point, releases capacitor a from a kit buffer
+once the ring and its rail have settled, and lets comparator a trip it.
+Power-up itself is the bias start-up bench's and the conversion bench's. The ratio is the ramp over the mean ring
 period inside it, and its relative change, times the absolute temperature,
 is the temperature error, because the code is proportional to absolute
 temperature.
@@ -30,12 +32,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import scaled  # noqa: E402
 
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-RELEASE = 60e-6
+# The ring period settles within 1e-4 by 9 us at ff_hot and 125 C and by
+# 19 us at tt and -40 C after the kick, so the release is at 20 us. Started
+# this way, the ratio agrees within 1.4e-4 with a run powered up from ground
+# and released at 60 us (runs/tempco.rst, Supply start).
+RELEASE = 20e-6
 
 # Each run stops at the trip of comparator a. The ceiling is the longest
 # ramp, about 84 us at ss_cold and -40 C with the resistor coefficient and
 # the extracted core, times 1.3 after the release.
-STOP = "170u"
+STOP = "130u"
 
 DECK = """* supply: ring-to-window ratio of one ramp
 .include {header}
@@ -45,7 +51,7 @@ DECK = """* supply: ring-to-window ratio of one ramp
 .include {root}/circuits/oneslope_afe.spice
 
 .param vsup={vdd} ripple=0
-vsupply supply 0 pwl(0 0 1u 0 11u {{vsup}})
+vsupply supply 0 {{vsup}}
 vripple supply ripple_top pulse({{-ripple/2}} {{ripple/2}} 0 2n 2n 498n 1u)
 rsupply ripple_top vdd 1
 vsource vref_in 0 {vref}
@@ -53,8 +59,8 @@ rref    vref_in vref 10k
 xafe vdd 0 vref rst_a rst_b clk cmp_a cmp_b oneslope_afe
 
 * release of capacitor a, b held
-vrst_a host_rst_a 0 pwl(0 0 1u 0 11u {{vsup}} {release} {{vsup}} {release_end} 0)
-vrst_b host_rst_b 0 pwl(0 0 1u 0 11u {{vsup}})
+vrst_a host_rst_a 0 pwl(0 {{vsup}} {release} {{vsup}} {release_end} 0)
+vrst_b host_rst_b 0 {{vsup}}
 xdrv_a host_rst_a 0 0 vdd vdd rst_a sky130_fd_sc_hd__buf_1
 xdrv_b host_rst_b 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
 
@@ -66,6 +72,10 @@ xin_cmp_b cmp_b 0 0 vdd vdd lcmp_b sky130_fd_sc_hd__buf_1
 * The default tolerance lets edges wander by about 15 ns, 0.1 % of a ring
 * period, which is a third of the supply budget.
 .options reltol=1e-4
+
+* The operating point holds the ring at its balanced point; one stage input
+* held at ground there starts it at once.
+.ic v(xafe.xring.n1)=0
 
 .control
 set num_threads=1
@@ -88,10 +98,7 @@ wrdata {name}.txt v(lclk) v(rst_a) v(cmp_a)
 def ratio_of(path, supply):
     waves = read_wrdata(path)
     half = supply / 2
-    # Ripple on a rising supply can toggle the buffers during power-up, so
-    # only edges after the supply has settled count.
     release = crossings(*waves["v(rst_a)"], half, "fall")
-    release = release[release > RELEASE / 2]
     trip = crossings(*waves["v(cmp_a)"], half)
     if release.size != 1 or trip.size == 0 or trip[-1] < release[0]:
         raise WaveformError(f"{path.name}: no whole ramp")

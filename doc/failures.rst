@@ -144,11 +144,14 @@ The figures in each section come from the testbench of that block, run through `
 5.9 Conversion without the compiled logic
    A conversion run before ``make logic`` found no Icarus image, ran to its 320 µs ceiling and printed no code. The post step refuses such a run, and ``make convert`` and ``make signoff`` build the logic first.
 
-5.10 Gate-level logic of the current bench (open)
-   After the resistor resize, the gate-level logic of the current bench, taken out of reset at 10 µs, released no capacitor within 65 µs, so the logic share had no figure. The same run on the former netlist still gives 2.13 µA. With its reset ending at 30 µs the logic releases at 40 µs, but a trial run read 14.6 µA for the logic share, far above the former figure, which points at a clock or input that no longer switches rail to rail. The cause is not found yet.
+5.10 Gate-level logic of the current bench (cause open)
+   After the resistor resize, the gate-level logic of the current bench, clocked by the ring block in one transistor-level run, released its capacitor late or not at all, and one trial read 14.6 µA for the logic share. Saving the synchroniser, state and counter flip-flops showed kit flip-flops changing state while their clock, reset and data inputs were steady: the reset synchroniser dropped to 0 and reset the rest, and at the start the state register lost its idle bit without taking the next state, a fraction of a nanosecond before the clock pin moved. It happened with trapezoidal and Gear integration, with KLU and the default solver, with ``chgtol`` at 1e-16, ``trtol`` at 1, a 2 ns step limit, and ``cshunt`` at 0.5 fF, and in four of five runs clocked from a pulse source through a kit buffer. The cause, in the kit cells' transistor netlist (no junction areas) or in the simulator, is not found. The one deck that followed the RTL to the cycle (clock of 1.4 µs through a buf_1 on the host supply, default solver) is now the logic share's run; the bench scales its current to the ring period that the analog share measures and fails unless the release comes at the seventh clock edge after the start, as in the RTL. The logic flow's netlist, with its clock tree, is to replace the synthesised one here.
 
 5.11 Supply points past their time limit
-   On a clean clone with every bench running at once, four of the six supply runs did not finish within 15 minutes, because each point ran a fixed 170 µs and the extracted core and the faster ring at 125 °C made each step dearer. Each point is now its own single-threaded process and stops at its comparator's trip.
+   On a clean clone with every bench running at once, four of the six supply runs did not finish within 15 minutes, because each point ran a fixed 170 µs and the extracted core and the faster ring at 125 °C made each step dearer. Each point is now its own single-threaded process and stops at its comparator's trip. Powered up from ground and released at 60 µs, the points still made the sign-off take 40 minutes; they now start from the operating point at their supply and release at 20 µs (runs/tempco.rst, Supply start).
+
+5.12 Slow window current after power-up
+   Released 40 µs after a power-up from ground at ss_cold, -40 °C and 1.62 V, a ramp was 81.14 µs long against 83.78 µs when released at 60 µs, and the ratio was 3 % low; the ring period had settled by 30 µs. The window current therefore takes more than 40 µs after power-up to settle there, and comparator a also reads high from 22.8 to 26.6 µs with its capacitor held. No row holds the time from power-up to the first good conversion; the cause is not traced to one node yet, and the datasheet is to state the wait.
 
 6. Window core and comparator layout
 ====================================

@@ -85,3 +85,34 @@ Each row's worst figure before and after is listed below.
      - 1.39 % (missed)
      - 0.70 % (ff_hot, sample 1)
      - Met with the smaller comparator pair (runs/attempts.rst, attempt 3).
+
+Supply start
+============
+
+The supply and ripple benches first powered the analog top up from ground and released capacitor a at 60 µs. They now start from the operating point at their supply, with one ring stage input held at ground in that operating point so that the ring starts at once, and release at 20 µs. The runs below each took one point of the supply bench at its corner, the deck of the clean-clone run of commit "Run the supply points in turn within each run, run the drawn blocks' configurations first, and take the gate-level logic out of reset after the ring has settled" against the same deck started from the operating point (ratio of the ramp to the mean ring period, as ``benches/supply.py`` computes it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Powered up, release at 60 µs
+     - Operating point, release at 15 µs
+     - Relative change
+   * - ss_cold, -40 °C, 1.62 V
+     - 23.030229
+     - 23.030200
+     - -1.3e-6
+   * - tt, -40 °C, 1.80 V
+     - 28.750902
+     - 28.753332
+     - +8.5e-5
+   * - ff_hot, 125 °C, 1.98 V
+     - 58.031315
+     - 58.023223
+     - -1.4e-4
+
+From the kick, the ring period was within 1e-4 of its final value by 9 µs at ff_hot and 125 °C and at ss_cold and -40 °C, and by 19 µs at tt and -40 °C, so the bench releases at 20 µs. The largest change, 1.4e-4, is 0.06 °C at 398 K, of the size of the scatter of single ring periods at ff_hot (about 1e-3 in these runs) over the ramp's 58 periods, about 1.3e-4. The same change to the tolerance would not do: at the default ``reltol`` the tt, -40 °C point moved by 3.1e-4, and Gear integration moved it by -2.9e-3, so both benches keep ``reltol`` 1e-4 and trapezoidal integration.
+
+A release 40 µs after a power-up from ground was also tried at ss_cold, -40 °C and 1.62 V: its ramp was 2.6 µs shorter and its ratio 3 % low, so a start from ground needs more than 40 µs (doc/failures.rst, 5.12).
+
+With the operating-point start, one supply run of three points at ff_hot and 125 °C took 7.6 minutes on a machine running five other simulations, and gave error_c 0.160 °C; the ripple bench at tt took 3.9 minutes and gave shift_c 0.175 °C (``signoff sim`` of the working tree of this change).
