@@ -10,6 +10,11 @@
 
 .param vdd=1.8 vref=0.5
 
+* At ss_cold, mismatch sample 1, on the extracted core, gmin stepping drove a
+* res_xhigh_po body expression out of range before it recovered, and that
+* error voids the run. The operating point is found by source stepping.
+.option gminsteps=0
+
 * --------------------------------------------------------------------------
 * Supplies and reference
 * --------------------------------------------------------------------------

@@ -153,6 +153,9 @@ The figures in each section come from the testbench of that block, run through `
 5.12 Slow window current after power-up
    Released 40 µs after a power-up from ground at ss_cold, -40 °C and 1.62 V, a ramp was 81.14 µs long against 83.78 µs when released at 60 µs, and the ratio was 3 % low; the ring period had settled by 30 µs. The window current therefore takes more than 40 µs after power-up to settle there, and comparator a also reads high from 22.8 to 26.6 µs with its capacitor held. No row holds the time from power-up to the first good conversion; the cause is not traced to one node yet, and the datasheet is to state the wait.
 
+5.13 Gmin stepping out of range on the extracted core
+   On a clean clone, ``window_vref`` at ss_cold, mismatch sample 1, failed because dynamic gmin stepping drove a res_xhigh_po body expression of the extracted core out of range ("out of range for ^"). True gmin stepping then found an operating point and the run printed its figures, but any ngspice error voids a run. The deck now finds its operating point by source stepping (``gminsteps=0``), which gave the same change at that sample (0.552 % against 0.545 %) and ran clean at all 16 runs.
+
 6. Window core and comparator layout
 ====================================
 
@@ -167,3 +170,13 @@ The figures in each section come from the testbench of that block, run through `
 
 6.4 Comparator tail on the supply
    Extracted, the comparator moved its trip by up to 105 ns at tt under the 100 mV, 1 MHz supply ripple (31 ns on the schematic), and the ripple row read 0.41 °C. The tail track ran between the vdd and ibias tracks, which coupled 22 fF of supply edges onto the tail, and the tail's n-well capacitance to ground turned that into a differential kick. The tail now has its own channel away from the supply group (4.4 fF to vdd, 1.2 fF to ibias), the trip moves 60 ns and the row reads 0.229 °C.
+
+7. Control logic flow
+=====================
+
+7.1 Pin spacing at 40 % utilisation
+   The stock flow at a core utilisation of 40 % left one met3 spacing violation between the ``cmp_b`` pin and a VSS shape, which 27 passes of the detailed router did not clear. At 30 % the logic routes with no violation.
+
+7.2 Comparator release path against the output delay
+   The first constraints gave every output a delay of a fifth of the clock, so the 10 ns limit on the path from each comparator to the other capacitor's reset became a required time of -70 ns. The reset outputs now have no output delay, because their switches need nothing from the ring edge, and the path meets its limit with 7.7 ns to spare at the slow corner.
+

@@ -50,6 +50,7 @@ The blocks are in the following files.
 | circuits/oneslope_afe.spice       | analog top                                                  |
 | logic/oneslope_ctrl.sv            | conversion control                                          |
 | layout/window_core.py             | klayout.db script that draws the window core and comparator |
+| flow/                             | stock OpenROAD flow settings and constraints of the logic   |
 | benches/                          | ngspice decks and command benches                           |
 | oneslope/periods.py               | period and ratio extraction                                 |
 | oneslope/tempco.py                | res_xhigh_po temperature coefficient for bench netlists     |
@@ -73,7 +74,7 @@ ngspice holds the kit's res_xhigh_po flat over temperature. Every bench therefor
 
 `make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/.
 
-The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, /opt/eda/bin/python3 by default), and the sky130A kit under /opt/pdk. Python packages are numpy, scipy and pytest, installed into `.venv` by the Makefile.
+The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the stock OpenROAD flow (in `$FLOW_HOME`, /opt/orfs/flow by default), Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, /opt/eda/bin/python3 by default), and the sky130A kit under /opt/pdk. Python packages are numpy, scipy and pytest, installed into `.venv` by the Makefile.
 
 ## 4. Results
 

@@ -18,6 +18,8 @@ The code follows the equation below, where T_i is the i-th ramp from release to 
 
 The synchroniser latency is L = 2 ring cycles. The Icarus test `tb_counting.sv` drives behavioural trips from 60.00 to 61.00 ring periods in steps of 0.05 at M = 128 and checks that (code − L)/M follows the ramp within 0.02. `tb_request.sv` holds `start` high past `done` and checks that no second conversion starts, then checks that a following 10 µs request is taken.
 
+The sign-off testbench `benches/logic_tb.sv` checks the RTL against the counting rule above. Its window model gives every ramp its own length with a random fraction of a ring period, so the trips fall at every ring phase, and the reference code is the sum of the ramps that the testbench itself timed, over the ring period, plus L. It runs random ring periods from 555 to 4,000 ns and ramps of 17 to 90 periods at every M, and checks each code within one count, the number of ramps on each capacitor, at least four ring cycles of reset before each release, the first release on a ring edge and `code` steady while `done` is high. Its sequences are a `start` held past `done`, `sel` changed during a conversion, a reset in the middle of a conversion, a comparator that never trips (16'hFFFF), and at a 0.25 MHz ring a 50 ns `start` between edges (ignored), `done` and `code` read 1 µs after a request (the last result) and a reset during a conversion. `benches/logic_reset_tb.sv` asserts `rst_n` with the clock stopped and then running, releases it, and counts outputs that are unknown or not at their reset value, on the RTL and on the synthesised netlist with the kit's Verilog models. `benches/logic.py` runs both for the sign-off.
+
 ## 3. Ports
 
 The module has the following ports.
@@ -38,3 +40,5 @@ The module has the following ports.
 ## 4. Builds
 
 `make test` runs both Icarus tests. `make cosim` compiles the RTL for ngspice's d_cosim, and `make netlist` synthesises it with Yosys to sky130_fd_sc_hd cells and writes a SPICE subcircuit (`gl_to_spice.py`) for the supply current bench. Both outputs go to build/logic and are not committed.
+
+The stock OpenROAD flow places and routes the RTL on sky130hd (`flow/config.mk`, `flow/constraint.sdc`), repairing the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) corners. `benches/flow.py` runs it and times each corner in its own OpenROAD session (`flow/report.tcl`) with a 5 % derate. The ring clock is constrained at 400 ns, against 585 ns for the fastest ring. `start`, `sel` and `rst_n` have no timed path, and the path from each comparator through the release gate to the other capacitor's reset has a 10 ns limit.
