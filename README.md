@@ -78,21 +78,24 @@ The project needs the `signoff` command, the project's sign-off tool, which is i
 
 ## 4. Results
 
-Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads. Each figure names the bench and corner that printed it. The conversion, supply, VREF and loop figures are from `make test` on a clean clone of commit "Run the two current shares side by side on the scaled netlist, and check the layout tools in CI" (runs/tempco.rst), which still simulated the comparator from its schematic. The ripple and comparator figures are from `signoff sim signoff/oneslope.toml ripple --corner tt` and `signoff run signoff/window_cmp.toml` with both blocks extracted. The supply current is from the design before the resistor resize, because the gate-level run of the current bench on the present netlist did not release a capacitor (doc/failures.rst, 5.10).
+Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `make test` on a clean clone of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault" (runs/cpu.rst), whose last lines were SIGNOFF OPEN for oneslope and SIGNOFF PASS for the two drawn blocks.
 
-| Figure                                     | Value                                         | Bench, corner                  |
-|--------------------------------------------|-----------------------------------------------|--------------------------------|
-| Code at M = 2, 27 °C                       | 82 (ratio 39.76, code_error 0)                                        | conversion, tt                 |
-| Conversion time from start at M = 2        | 123 µs at tt, 203 µs at ss_cold and -40 °C                                        | conversion, tt and ss_cold     |
-| Ring frequency                             | 720 kHz at 27 °C                                        | conversion, tt                 |
-| Ramp, release to trip                      | 55.2 µs at 27 °C                                        | conversion, tt                 |
-| code_error at every corner, -40 and 125 °C | 0 counts                                     | conversion                     |
-| Supply error, 1.62 to 1.98 V               | 0.30 °C worst (limit 1.5 °C)                                      | supply, every corner           |
-| Ripple shift                               | 0.229 °C (limit 0.3 °C)                                      | ripple, tt                     |
-| Ramp change for VREF 0.45 to 0.55 V        | 0.70 % worst (limit 1 %)                                        | window_vref, 5 samples a corner |
-| Supply current at 1.8 V, 27 °C             | 5.29 µA on the former netlist (analog 3.16, logic 2.13)                                         | current, tt                    |
-| Window loop phase margin                   | 71.8° worst (limit 45°)                                       | window_loop, every corner      |
-| Comparator delay and rising threshold      | 235 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF                                         | cmp_tb, window_cmp.toml        |
+| Figure                                     | Value                                                   | Bench, corner                   |
+|--------------------------------------------|---------------------------------------------------------|---------------------------------|
+| Code at M = 2, 27 °C                       | 82 (ratio 39.86, code_error 0)                          | conversion, tt                  |
+| Conversion time from start at M = 2        | 123 µs at tt, 203 µs at ss_cold and -40 °C              | conversion, tt and ss_cold      |
+| Ring frequency                             | 720 kHz at 27 °C                                        | conversion, tt                  |
+| Ramp, release to trip                      | 55.4 µs at 27 °C                                        | conversion, tt                  |
+| code_error at every corner, -40 and 125 °C | 0 counts                                                | conversion                      |
+| Supply error, 1.62 to 1.98 V               | 0.31 °C worst, at ff_hot and -40 °C (limit 1.5 °C)      | supply, every corner            |
+| Ripple shift                               | 0.175 °C (limit 0.3 °C)                                 | ripple, tt                      |
+| Ramp change for VREF 0.45 to 0.55 V        | 0.68 % worst, ff_hot sample 1 (limit 1 %)               | window_vref, 5 samples a corner |
+| Supply current at 1.8 V, 27 °C             | 3.97 µA (analog 3.14, gate-level logic 0.83)            | current, tt                     |
+| Window loop phase margin                   | 71.8° worst (limit 45°)                                 | window_loop, every corner       |
+| Ring rail loop phase margin                | 53.4° worst (limit 45°)                                 | rail_loop, every corner         |
+| Comparator delay and rising threshold      | 235 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF   | cmp_tb, window_cmp.toml         |
+| Logic testbench and reset test             | 0 failures in 153 checks, 0 unknown outputs             | logic                           |
+| Routed logic                               | setup slack 7.7 ns, hold slack 0.15 ns, 0 violations    | flow                            |
 
 The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator 4,174 µm².
 
@@ -100,4 +103,4 @@ The drawn blocks are shown below. Each is signed off in its own configuration (s
 
 ![comparator](doc/window_cmp.png)
 
-The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. The parts that are not built yet stand in `signoff/pending`: the model with its trim and noise estimate (rows inaccuracy, resolution and model_agreement), the logic testbench, reset test and routed flow (five rows), the two circuit faults and the logic fault, the datasheet, and the recorded transistor runs for findings R1 and R9. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
+The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. The parts that are not built yet stand in `signoff/pending`: the model with its trim and noise estimate (rows inaccuracy, resolution and model_agreement), the two circuit faults, the datasheet, the recorded 128-period conversions and the recorded transistor runs for findings R1 and R9 (the whole-circuit run with VREF at 0 V). The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
