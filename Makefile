@@ -8,7 +8,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic layout extract pictures convert crossings test pytest logic-test signoff pending clean
+.PHONY: all venv logic layout extract pictures plots convert curvature vref-zero steps crossings test pytest logic-test signoff pending clean
 
 all: test
 
@@ -51,12 +51,47 @@ pictures: layout
 		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
+# The datasheet's curves, from the run folders of the last `make test`
+plots: venv
+	$(PY) doc/plots.py build/signoff/oneslope/spec doc
+
 # -----------------------------------------------------------------------------
 # One conversion at tt and 27 C
 # -----------------------------------------------------------------------------
 
 convert: venv logic
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/oneslope.toml conversion --corner tt --at temp=27
+
+# -----------------------------------------------------------------------------
+# Fixed second-order trim term
+# -----------------------------------------------------------------------------
+# The model bench at tt on the nominal die prints curvature_fit, the value
+# of CURVATURE in oneslope/model.py.
+
+curvature: venv layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/oneslope.toml model --corner tt --samples 0 \
+		--out build/curvature | tee build/curvature.log
+	@grep -o "curvature_fit=[^,]*" build/curvature.log
+
+# -----------------------------------------------------------------------------
+# Conversions with VREF at 0 V, outside CI
+# -----------------------------------------------------------------------------
+# No ramp is measured, so the conversion bench's post step fails and the
+# sign-off command exits non-zero. The outcome is read from the waveforms
+# and recorded in runs/vref_zero.rst.
+
+vref-zero: venv logic layout
+	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/oneslope.toml conversion --corner ss_cold \
+		--at vref=0 --out build/vref_zero
+	$(PY) benches/vref_zero.py build/vref_zero/spec/conversion
+
+# -----------------------------------------------------------------------------
+# Conversions at M = 8 from 27 to 37 C in 2 C steps, outside CI
+# -----------------------------------------------------------------------------
+# Recorded in runs/steps.rst.
+
+steps: venv logic layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim runs/steps.toml steps -j 6 --out build/steps
 
 # -----------------------------------------------------------------------------
 # Crossing runs, outside CI

@@ -109,13 +109,13 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R19
      - The ring rail is VREF plus a source-gate voltage, so the code follows VREF through the ring (about 0.2 °C a millivolt at 27 °C) although the window does not.
      - minor
-     - The model will measure the code's VREF sensitivity and the datasheet will state it.
-     - Not built yet (pending item ``model``).
+     - The model measures the code's VREF and supply sensitivities on the nominal die of each corner, and the datasheet states them.
+     - The model bench prints ``vref_c_per_mv`` and ``supply_c_per_v`` at 25 °C (-0.35 °C a millivolt at tt).
    * - R20
      - The supply bench converts a ratio change to degrees as if the ratio were proportional to absolute temperature, which is about 1.3 times pessimistic at 27 °C.
      - minor
-     - The bench is kept as it is, because it errs safe. The model will use the ratio's slope at each corner.
-     - Not built yet (pending item ``model``).
+     - The bench is kept as it is, because it errs safe. The model converts with the ratio's slope at each corner, and the datasheet gives both figures.
+     - The model bench prints ``slope_per_k`` at each corner and sample.
    * - R21
      - The ideal ``rw_kelvin`` resistor inside the window block and the ``@m`` device probes of ``window_tb`` and ``window_loop`` do not survive extraction.
      - serious

@@ -85,3 +85,37 @@ The limit is 1.5 °C over 1.62 to 1.98 V at every corner, at -40 and 125 °C. Th
      - Comparator pair wells on the tail
      - tt 0.30 and 0.18 °C, ss_cold 0.26 and 0.14 °C, ff_hot 0.28 and 0.13 °C (at -40 and 125 °C)
      - Met at every corner, also against the 0.5 °C stretch row.
+
+4. inaccuracy
+=============
+
+The limit is ±2.0 °C from -40 to 125 °C after a trim at 25 and 85 °C with one fixed second-order term, at every corner and each of five mismatch samples. The model bench (``benches/model.py``) takes the ring period and the window ramp at -40, -5, 25, 55, 85 and 125 °C with the resistor coefficient restored, forms the code at M = 128 and applies the trim with the term from the typical corner's nominal die (7.264e-4 /K, ``make curvature``). The run is ``signoff sim signoff/oneslope.toml model`` (all corners and samples, ``-j 6``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design state
+     - inaccuracy_c
+     - Reading
+   * - 1
+     - Design of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault", with the model bench added
+     - tt 1.05 to 1.56 °C, ss_cold 4.34 to 5.42 °C, ff_hot 4.08 to 21.8 °C (nominal dies 1.45, 5.22 and 7.32 °C)
+     - The ratio's curvature differs by corner: the term that each nominal die would want is 7.3e-4 /K at tt, 3.5e-4 /K at ss_cold and 1.47e-3 /K at ff_hot, so the typical term leaves several degrees at the other corners. Even with its own term the ss_cold curve keeps 2.7 °C of third-order error, because the ratio over absolute temperature rises by 24 % from -40 to 125 °C there (12 % at tt). At ff_hot the ratio flattens above 85 °C (0.06 a kelvin against 0.12 below), most in sample 1, whose ring is 14 % slower than the nominal die's at both ends. Missed.
+
+5. resolution
+=============
+
+The limit is 0.1 °C rms at M = 128. The model bench adds the quantization of one count (1/√12 over the code's slope) to a noise estimate from ``.noise`` at the corner's temperature: the relative noise of the ring's bias current (input-referred at a copy of the ring's input diode) and of its rail (times the ring's measured rail sensitivity), and of the window current (noise across R_w over its voltage), with 4kT/R of R_b and R_w added by hand, each averaged over the conversion's 128 ramps from 1 Hz up. It is an estimate, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design state
+     - resolution_c
+     - Reading
+   * - 1
+     - As attempt 1 of inaccuracy
+     - tt 0.14 to 0.19 °C, ss_cold 0.09 to 0.53 °C, ff_hot 0.29 to 7.9 °C
+     - The flicker noise of the PTAT bias current dominates: at 25 °C on the tt nominal die its relative density is 2.9e-4 at 1 Hz and 1.7e-5 at 1 kHz, 7.0e-4 rms over a 7 ms conversion, against 1.8e-4 from the rail and 3e-5 from the window current. Its largest sources are the rail's mirror diode and the bias core's output and mirror devices. The quantization is 0.015 °C. At ff_hot the ratio's slope at 125 °C falls to 0.004 a kelvin in sample 1, which turns any noise into degrees. Missed.
