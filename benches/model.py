@@ -70,12 +70,31 @@ rref    vref_in   vref     10k
 xbias vdd_bias 0 ibias_ring ibias_rail ibias_ota ibias_cmp_a ibias_cmp_b ptat_bias
 """
 
-RING = """* model: ring period
-{common}
-xrail vdd 0 vref ibias_rail rail ring_rail
+RING_BLOCKS = """xrail vdd 0 vref ibias_rail rail ring_rail
 xring vdd 0 rail ibias_ring clk ring_osc
 xload clk 0 0 vdd vdd lclk sky130_fd_sc_hd__buf_1
-{parks}
+"""
+
+WINDOW_BLOCKS = """xwindow vdd 0 vref ibias_ota rst_a rst_b vcap_a vcap_b window_osc
+xcmp_a  vdd 0 vref vcap_a ibias_cmp_a out_a window_cmp
+xcmp_b  vdd 0 vref vcap_b ibias_cmp_b out_b window_cmp
+xload_a out_a 0 0 vdd vdd trip_a sky130_fd_sc_hd__buf_1
+xload_b out_b 0 0 vdd vdd trip_b sky130_fd_sc_hd__buf_1
+vrst_a rst_a_in 0 {reset_a}
+vrst_b rst_b_in 0 {supply}
+xbuf_a rst_a_in 0 0 vdd vdd rst_a sky130_fd_sc_hd__buf_1
+xbuf_b rst_b_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
+"""
+
+# The output noise alone is used, so the input of a .noise run is a source of
+# its own.
+NOISE_INPUT = """vnoise noise_in 0 dc 0 ac 1
+rnoise noise_in 0 1k
+"""
+
+RING = """* model: ring period
+{common}
+""" + RING_BLOCKS + """{parks}
 
 * The operating point holds the ring at its balanced point; one stage input
 * held at ground there starts it at once.
@@ -100,17 +119,7 @@ print ring_ns ring_ua bias_ua
 
 WINDOW = """* model: window ramp
 {common}
-xwindow vdd 0 vref ibias_ota rst_a rst_b vcap_a vcap_b window_osc
-xcmp_a  vdd 0 vref vcap_a ibias_cmp_a out_a window_cmp
-xcmp_b  vdd 0 vref vcap_b ibias_cmp_b out_b window_cmp
-xload_a out_a 0 0 vdd vdd trip_a sky130_fd_sc_hd__buf_1
-xload_b out_b 0 0 vdd vdd trip_b sky130_fd_sc_hd__buf_1
-{parks}
-
-vrst_a rst_a_in 0 pwl(0 {supply} {release} {supply} {release_end} 0)
-vrst_b rst_b_in 0 {supply}
-xbuf_a rst_a_in 0 0 vdd vdd rst_a sky130_fd_sc_hd__buf_1
-xbuf_b rst_b_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
+""" + WINDOW_BLOCKS + """{parks}
 
 {homotopy}
 
@@ -155,15 +164,9 @@ wrdata ring_noise.txt inoise_spectrum
 
 RAIL_NOISE = """* model: ring rail noise
 {common}
-xrail vdd 0 vref ibias_rail rail ring_rail
-xring vdd 0 rail ibias_ring clk ring_osc
-xload clk 0 0 vdd vdd lclk sky130_fd_sc_hd__buf_1
-{parks}
+""" + RING_BLOCKS + """{parks}
 
-* The output noise alone is used, so the input is a source of its own.
-vnoise noise_in 0 dc 0 ac 1
-rnoise noise_in 0 1k
-{homotopy}
+""" + NOISE_INPUT + """{homotopy}
 
 .control
 set num_threads=1
@@ -179,22 +182,10 @@ wrdata rail_noise.txt onoise_spectrum
 
 WINDOW_NOISE = """* model: window current noise
 {common}
-xwindow vdd 0 vref ibias_ota rst_a rst_b vcap_a vcap_b window_osc
-xcmp_a  vdd 0 vref vcap_a ibias_cmp_a out_a window_cmp
-xcmp_b  vdd 0 vref vcap_b ibias_cmp_b out_b window_cmp
-xload_a out_a 0 0 vdd vdd trip_a sky130_fd_sc_hd__buf_1
-xload_b out_b 0 0 vdd vdd trip_b sky130_fd_sc_hd__buf_1
-{parks}
-vrst_a rst_a_in 0 {supply}
-vrst_b rst_b_in 0 {supply}
-xbuf_a rst_a_in 0 0 vdd vdd rst_a sky130_fd_sc_hd__buf_1
-xbuf_b rst_b_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_1
+""" + WINDOW_BLOCKS + """{parks}
 {homotopy}
 
-* The output noise alone is used, so the input is a source of its own.
-vnoise noise_in 0 dc 0 ac 1
-rnoise noise_in 0 1k
-
+""" + NOISE_INPUT + """
 .control
 set num_threads=1
 op
@@ -237,7 +228,9 @@ def deck(template, folder, temp, supply, vref, parks, stop=0.0, stepping="gmin")
     park_lines = "".join(PARK.format(name=node, node=node) for node in parks)
     return template.format(common=common, parks=park_lines, supply=supply, half=supply / 2,
                            stop=f"{stop * 1e6:.2f}u", settle=SETTLE, release=RELEASE,
-                           release_end=RELEASE + 2e-9, homotopy=STEPPING[stepping])
+                           release_end=RELEASE + 2e-9, homotopy=STEPPING[stepping],
+                           reset_a=f"pwl(0 {supply} {RELEASE} {supply} {RELEASE + 2e-9} 0)"
+                           if template is WINDOW else supply)
 
 
 def simulate(folder, name, text, figures):

@@ -19,7 +19,6 @@ import scaled  # noqa: E402
 
 # Start near 45 us at ss_cold, then eight ramps of at most 84 us, plus 10 %
 CHANGES = {
-    "../circuits/": f"{ROOT}/circuits/",
     "vsel0   host_sel0  0 0\n": "vsel0   host_sel0  0 {vdd}\n",
     "tran 20n 330u\n": "tran 20n 790u\n",
     "echo $&code 2 ": "echo $&code 8 ",
@@ -28,7 +27,7 @@ CHANGES = {
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    text = (ROOT / "benches/conversion.spice").read_text()
+    text = (ROOT / "benches/conversion.spice").read_text().replace("../circuits/", f"{ROOT}/circuits/")
     for old, new in CHANGES.items():
         if text.count(old) != 1:
             raise scaled.BenchError(f"conversion.spice no longer holds {old.strip()!r} once")

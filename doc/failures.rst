@@ -156,6 +156,9 @@ The figures in each section come from the testbench of that block, run through `
 5.13 Gmin stepping out of range on the extracted core
    On a clean clone, ``window_vref`` at ss_cold, mismatch sample 1, failed because dynamic gmin stepping drove a res_xhigh_po body expression of the extracted core out of range ("out of range for ^"). True gmin stepping then found an operating point and the run printed its figures, but any ngspice error voids a run. The deck now finds its operating point by source stepping (``gminsteps=0``), which gave the same change at that sample (0.552 % against 0.545 %) and ran clean at all 16 runs.
 
+5.14 Both steppings out of range in the model's window run
+   In the model bench, the window run at ss_cold, mismatch sample 5 and 25 °C met the same res_xhigh_po range error with source stepping that ``window_vref`` met with gmin stepping. Each model run that meets it is now repeated with the other stepping, which found the operating point in every model run at every corner and sample.
+
 6. Window core and comparator layout
 ====================================
 

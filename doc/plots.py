@@ -72,7 +72,7 @@ def corner_of(name):
 
 
 def ratio_plot(runs, target):
-    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     for name, (temps, ratio) in runs.items():
         nominal = "sample" not in name
         curve = model.ratio_curve(temps, np.ones(temps.size), ratio)
@@ -89,7 +89,7 @@ def ratio_plot(runs, target):
 
 
 def error_plot(runs, target):
-    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     grid = np.linspace(*model.RANGE_C, 166)
     for name, (temps, ratio) in runs.items():
         curve = model.ratio_curve(temps, np.ones(temps.size), ratio)
@@ -107,7 +107,7 @@ def error_plot(runs, target):
 
 
 def supply_plot(spec, target):
-    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     supplies = np.array([1.62, 1.80, 1.98])
     found_any = False
     for folder in sorted((spec / "supply").iterdir()):
@@ -119,7 +119,7 @@ def supply_plot(spec, target):
         temp = float(match.group(1)) if match else 27.0
         values = np.array([found[f"ratio_vdd_{round(100 * supply)}"] for supply in supplies])
         error = (values / values[1] - 1.0) * (temp + model.KELVIN)
-        axis.plot(supplies, error, "o-", color=COLOURS[corner_of(folder.name)], ms=3,
+        axis.plot(supplies, error, "o--" if temp < 0 else "o-", color=COLOURS[corner_of(folder.name)], ms=3,
                   label=f"{corner_of(folder.name)}, {temp:.0f} °C")
         found_any = True
     if not found_any:

@@ -1,0 +1,342 @@
+=========================================
+oneslope temperature-to-digital converter
+=========================================
+
+1. Description
+==============
+
+oneslope is a ratiometric temperature-to-digital converter IP for SKY130, intended for the thermal monitor of a motor driver or power-management chip. A five-stage ring oscillator, starved by a PTAT current and supplied from a rail derived from VREF, is counted over 2, 8, 32 or 128 window ramps. Each ramp charges a MIM capacitor with a mirrored copy of VREF/R_w and ends when a comparator sees the ramp reach VREF, so the ramp lasts a fixed multiple of R_w·C and VREF drops out of it. R_w and the bias resistor R_b are built from the same res_xhigh_po unit, so their spread and temperature coefficient cancel in the code. Two ramp capacitors take turns, and the trip of one releases the other without waiting for a ring edge, so the fraction of a ring period left at each trip carries into the next ramp.
+
+The code is the number of ring cycles over the M ramps plus a latency of L = 2 cycles. It rises with absolute temperature and is converted to degrees by a trim at 25 and 85 °C with a fixed second-order term (Section 6).
+
+Every figure in this datasheet is taken with the kit's res_xhigh_po temperature coefficient restored in the simulated netlist. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads. Model figures come from ring and window block simulations at each corner (``benches/model.py``). The source of each figure is given with it.
+
+2. Pins
+=======
+
+The IP has the following pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - shared with switching logic
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - vref
+     - input
+     - 0.45 to 0.55 V
+     - reference, gates only
+   * - rst_n
+     - input
+     - vdd logic
+     - asynchronous assert, synchronous release
+   * - start
+     - input
+     - vdd logic
+     - level request, at least 10 µs high
+   * - sel[1:0]
+     - input
+     - vdd logic
+     - 00, 01, 10, 11 select M = 2, 8, 32, 128
+   * - code[15:0]
+     - output
+     - vdd logic
+     - registered result
+   * - done
+     - output
+     - vdd logic
+     - high while code holds the last result
+
+3. Operating conditions
+=======================
+
+The figures hold over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - VREF
+     - 0.45 to 0.55 V, fed through 10 kΩ in every testbench
+   * - Junction temperature
+     - -40 to 125 °C
+   * - Process corners signed off
+     - tt (1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, -40 °C, VREF 0.55 V), ff_hot (ff, res and cap low, 1.98 V, 125 °C, VREF 0.45 V), each also at -40 and 125 °C where a row asks
+   * - Ripple on vdd
+     - 100 mV peak-to-peak, 1 MHz, 2 ns edges (ripple row)
+
+4. Operation
+============
+
+4.1 Conversion
+--------------
+
+``start`` is a level request. The logic synchronises it to the ring clock and takes it only when idle and when ``start`` has been low since the previous request, so a host may hold ``start`` high until ``done`` rises. On acceptance ``done`` falls and ``sel`` is latched, and ``sel`` must then stay steady until ``done`` rises. Up to three ring cycles pass between the rise of ``start`` and the fall of ``done``, and during that time ``done`` and ``code`` still show the last result.
+
+The code is registered when the M-th ramp trips, and ``done`` rises at the same ring edge. A window that counts 4,095 ring edges without a trip ends the conversion with the code at 16'hFFFF.
+
+4.2 Longest conversion
+----------------------
+
+A host must time out on ``done``, because a stopped ring gives no edge at all. The table below gives the longest conversion that the model found, from the accepted request to ``done``, at ss_cold and -40 °C over the nominal die and five mismatch samples, and a time-out 25 % above it (run ``signoff sim signoff/oneslope.toml model`` on commit "Add the model with its trim and noise estimate, the agreement bench, the rail compensation fault and the VREF and step runs").
+
+.. list-table::
+   :header-rows: 1
+
+   * - M
+     - Longest conversion
+     - Suggested time-out
+   * - 2
+     - 222 µs
+     - 280 µs
+   * - 8
+     - 742 µs
+     - 930 µs
+   * - 32
+     - 2.84 ms
+     - 3.6 ms
+   * - 128
+     - 11.2 ms
+     - 14 ms
+
+With VREF at 0 V at ss_cold and -40 °C the ring stops, no request is taken, ``done`` stays low and both capacitors stay discharged. At 125 °C the ring keeps running and the conversion ends at once with code 2 (runs/vref_zero.rst).
+
+4.3 Power-up
+------------
+
+After vdd reaches its level, the window current at ss_cold, -40 °C and 1.62 V took more than 40 µs to settle: a ramp released 40 µs after power-up was 3 % short (doc/failures.rst, 5.12). The conversion testbench releases ``rst_n`` at 20 µs and requests at 25 µs, and its first ramp starts about 45 µs after power-up at ss_cold, where its code error was 0. A host should not request a conversion within 60 µs of power-up. The time to the first accurate conversion is not held by a row.
+
+5. Characteristics
+==================
+
+The specification's rows are listed below with their limits and figures. Transistor figures are from ``make test`` on a clean clone of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault" (runs/cpu.rst). Model figures are from ``signoff sim signoff/oneslope.toml model`` and ``agreement`` at every corner on commit "Add the model with its trim and noise estimate, the agreement bench, the rail compensation fault and the VREF and step runs". Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Margin
+     - Worst at
+     - Source
+   * - Supply error, 1.62 to 1.98 V
+     - 1.5 °C
+     - 0.31 °C
+     - 1.19 °C
+     - ff_hot, -40 °C
+     - transistors
+   * - Ripple shift, 100 mV at 1 MHz
+     - 0.3 °C
+     - 0.175 °C
+     - 0.125 °C
+     - tt
+     - transistors
+   * - Ramp change, VREF 0.45 to 0.55 V
+     - 1 %
+     - 0.68 %
+     - 0.32 %
+     - ff_hot, sample 1
+     - transistors, 5 samples a corner
+   * - Inaccuracy after trim, -40 to 125 °C
+     - ±2.0 °C
+     - 21.8 °C
+     - -19.8 °C (missed)
+     - ff_hot, sample 1
+     - model, 5 samples a corner
+   * - Resolution at M = 128
+     - 0.1 °C rms
+     - 0.335 °C rms
+     - -0.235 °C (missed)
+     - ff_hot, 125 °C
+     - model, noise estimate
+   * - Supply current, 1.8 V, 27 °C
+     - 15 µA
+     - 3.97 µA
+     - 11.0 µA
+     - tt
+     - transistors, gate-level logic
+   * - Model ratio against a conversion
+     - 0.5 %
+     - 0.415 %
+     - 0.085 %
+     - tt
+     - model against transistors
+   * - Code error of a conversion, typical
+     - ±1 count
+     - 0
+     - 1 count
+     - tt
+     - transistors, RTL logic
+   * - Code error at every corner, -40 and 125 °C
+     - ±1 count
+     - 0
+     - 1 count
+     - every corner
+     - transistors, RTL logic
+   * - Window loop phase margin
+     - 45°
+     - 71.8°
+     - 26.8°
+     - ff_hot, 125 °C
+     - transistors
+   * - Ring rail loop phase margin
+     - 45°
+     - 53.4°
+     - 8.4°
+     - ff_hot, -40 °C
+     - schematic
+   * - Bias start-up to 1 %
+     - 100 µs
+     - 2.35 µs
+     - 97.7 µs
+     - ss_cold, -40 °C
+     - schematic
+   * - Logic testbench failures
+     - 0
+     - 0
+     - met
+     - one run
+     - RTL
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - met
+     - one run
+     - RTL and synthesised netlist
+   * - Setup slack, slow and fast, 5 % derate
+     - 0 ns
+     - 7.7 ns
+     - 7.7 ns
+     - slow
+     - routed logic
+   * - Hold slack, slow and fast, 5 % derate
+     - 0 ns
+     - 0.15 ns
+     - 0.15 ns
+     - fast
+     - routed logic
+   * - Routing violations
+     - 0
+     - 0
+     - met
+     - one run
+     - routed logic
+
+The stretch rows are supply error within 0.5 °C, met at 0.31 °C, and inaccuracy within ±1.0 °C, missed. The project's own rows (ramp start within 5 mV of ground, trip within 15 mV of VREF, gap within 50 ns, discharge within four ring cycles, and the VREF row at ff, 125 °C and 1.62 V) are all met (README, Section 4).
+
+The inaccuracy and resolution rows are missed. The ratio's curvature differs by corner, so the fixed second-order term from the typical corner leaves several degrees at ss_cold and ff_hot, and the flicker noise of the PTAT bias current dominates the resolution. The attempts on both are recorded in runs/attempts.rst, and both rows stand in ``signoff/pending``.
+
+6. Trim
+=======
+
+A die is converted at 25 and 85 °C at M = 128. With x = (code − 2)/128 read at the middle of its step, the line through the two trim points gives T_lin, and the temperature is
+
+    T = T_lin + k (T_lin − 25)(T_lin − 85),  k = 7.264e-4 /K
+
+where k is the same for every die. It is the term that gives the tt nominal die the smallest largest error, printed by ``make curvature``. At tt the error after trim is 1.45 °C on the nominal die and 1.05 to 1.56 °C on the five samples.
+
+7. Current, time and energy
+===========================
+
+The table below gives the model's conversion time from the accepted request to ``done`` at 25 °C (tt), -40 °C (ss_cold) and 125 °C (ff_hot), and the energy of the analog blocks over it. The analog current is the sum of the bias, the rail and ring, and the window and comparators in the model's own block runs. The gate-level logic adds 0.83 µA at tt and 27 °C (current bench), which the energy below leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Analog current
+     - M = 2
+     - M = 8
+     - M = 32
+     - M = 128
+   * - tt, 25 °C
+     - 3.03 µA
+     - 125 µs, 0.68 nJ
+     - 457 µs, 2.49 nJ
+     - 1.78 ms, 9.73 nJ
+     - 7.10 ms, 38.7 nJ
+   * - ss_cold, -40 °C
+     - 1.75 µA
+     - 204 µs, 0.58 nJ
+     - 706 µs, 2.00 nJ
+     - 2.72 ms, 7.71 nJ
+     - 10.8 ms, 30.5 nJ
+   * - ff_hot, 125 °C
+     - 6.53 µA
+     - 73 µs, 0.95 nJ
+     - 276 µs, 3.57 nJ
+     - 1.09 ms, 14.0 nJ
+     - 4.33 ms, 55.9 nJ
+
+The resolution figure of merit, the energy of a conversion times the square of its rms resolution, is 38.7 nJ × (0.187 °C)² = 1.35 nJ·K² at tt, M = 128, from the noise estimate.
+
+8. Sensitivities
+================
+
+The model's ring and window runs at 25 °C on the nominal die give the code's sensitivity to VREF and to the supply, in degrees of the trimmed reading. VREF moves the ring through its rail, although the window itself is ratiometric.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF, 0.45 to 0.55 V
+     - Supply, 1.62 to 1.98 V
+     - Ratio slope
+   * - tt
+     - -0.35 °C/mV
+     - 0.25 °C/V
+     - 0.153 /K at 25 °C
+   * - ss_cold
+     - -0.28 °C/mV
+     - 0.50 °C/V
+     - 0.149 /K at -40 °C
+   * - ff_hot
+     - -0.39 °C/mV
+     - 1.58 °C/V
+     - 0.116 /K at 125 °C
+
+A VREF that drifts by 1 mV between the trim and a reading therefore moves the reading by about 0.35 °C. The supply bench reads its error as if the ratio were proportional to absolute temperature; with the slopes above its figure is about 1.3 times pessimistic at 27 °C.
+
+9. Curves
+=========
+
+The ratio of ramp to ring period against temperature, at each corner, on the nominal dies (thick) and the mismatch samples (thin):
+
+.. image:: ratio_temperature.png
+
+The error after trim at M = 128 at each corner and sample, with the ±2 °C band:
+
+.. image:: trim_error.png
+
+The ratio change against supply, as temperature, at each corner and temperature end of the supply bench:
+
+.. image:: supply_error.png
+
+The three plots are drawn by ``doc/plots.py`` (``make plots``) from the model runs named in Section 5 and the supply runs of the clean-clone ``make test``.
+
+10. Layout
+==========
+
+The window core (35,106 µm²) and the comparator (4,174 µm², two are used) are drawn by ``layout/window_core.py`` and signed off with zero DRC errors, a matched LVS and one row on each block alone. The control logic routes on sky130hd with the stock OpenROAD flow.
+
+.. image:: window_osc_core.png
+
+.. image:: window_cmp.png
+
+11. Simulation notes
+====================
+
+ngspice holds res_xhigh_po flat over temperature, so every testbench scales the resistor lengths to the kit's coefficient at its corner and temperature (``oneslope/tempco.py``). The plain decks in benches/ run alone without that scaling, which moves their figures only at the ends of the temperature range. ngspice gives the res_xhigh_po body no thermal noise, so the model adds 4kT/R of R_b and R_w by hand. ngspice has no periodic noise analysis, so the resolution is an estimate from ``.noise`` at the operating point, averaged over the conversion from 1 Hz up.

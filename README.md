@@ -54,9 +54,10 @@ The blocks are in the following files.
 | benches/                          | ngspice decks and command benches                           |
 | oneslope/periods.py               | period and ratio extraction                                 |
 | oneslope/tempco.py                | res_xhigh_po temperature coefficient for bench netlists     |
+| oneslope/model.py                 | code, trim, quantization and noise model                    |
 | signoff/                          | sign-off configurations, locked limits, open items          |
 | tests/                            | pytest tests, their cases and the planted faults            |
-| doc/                              | design review, design failures, layout pictures             |
+| doc/                              | datasheet, design review, design failures, plots            |
 | runs/                             | recorded results of long runs, crossings and attempts       |
 
 ## 3. Use
@@ -72,7 +73,9 @@ make test       # pytest, the logic tests and the sign-off of every configuratio
 
 ngspice holds the kit's res_xhigh_po flat over temperature. Every bench therefore runs through `benches/scaled.py` or its own script, which copy the sign-off netlist with each resistor body length scaled to the kit's coefficients at the run's corner and temperature (`oneslope/tempco.py`). The block testbenches (`bias_tb`, `ring_tb`, `cmp_tb`, `window_headroom`) are plain ngspice decks, which also run on their own from benches/ with `ngspice -b`. Run so, their resistors are flat, which moves their figures only at the ends of the temperature range. `window_headroom` reads device probes and runs on the schematic alone.
 
-`make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/.
+`make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/. Three more runs stay outside CI and are recorded under runs/: `make vref-zero` (conversions with VREF at 0 V), `make steps` (conversions at M = 8 from 27 to 37 °C) and `make curvature` (the model at tt, which prints the fixed trim term of `oneslope/model.py`). `make plots` draws the datasheet's curves from the run folders of the last `make test`.
+
+The datasheet is doc/datasheet.rst.
 
 The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the stock OpenROAD flow (in `$FLOW_HOME`, /opt/orfs/flow by default), Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, /opt/eda/bin/python3 by default), and the sky130A kit under /opt/pdk. Python packages are numpy, scipy and pytest, installed into `.venv` by the Makefile.
 
@@ -96,6 +99,11 @@ Every figure below is taken with the resistor temperature coefficient restored. 
 | Comparator delay and rising threshold      | 235 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF   | cmp_tb, window_cmp.toml         |
 | Logic testbench and reset test             | 0 failures in 153 checks, 0 unknown outputs             | logic                           |
 | Routed logic                               | setup slack 7.7 ns, hold slack 0.15 ns, 0 violations    | flow                            |
+| Inaccuracy after trim, M = 128             | 21.8 °C worst, ff_hot sample 1; 1.56 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
+| Resolution at M = 128                      | 0.335 °C rms at ff_hot, 0.187 at tt (limit 0.1 °C, missed, noise estimate) | model, every corner |
+| Model ratio against a conversion           | 0.415 % worst, tt (limit 0.5 %)                         | agreement, every corner         |
+
+The model and agreement figures are from `signoff sim signoff/oneslope.toml model` and `agreement` at every corner on commit "Add the model with its trim and noise estimate, the agreement bench, the rail compensation fault and the VREF and step runs".
 
 The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator 4,174 µm².
 
@@ -103,4 +111,4 @@ The drawn blocks are shown below. Each is signed off in its own configuration (s
 
 ![comparator](doc/window_cmp.png)
 
-The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. The parts that are not built yet stand in `signoff/pending`: the model with its trim and noise estimate (rows inaccuracy, resolution and model_agreement), the two circuit faults, the datasheet, the recorded 128-period conversions and the recorded transistor runs for findings R1 and R9 (the whole-circuit run with VREF at 0 V). The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
+The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. `signoff/pending` lists what is not met or not built: the inaccuracy and resolution rows, which are missed (attempt 1 of 3 recorded), the circuit fault that must move a model figure, the recorded 128-period conversions and the recorded transistor steps of finding R1. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
