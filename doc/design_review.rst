@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Ramps released on a ring edge start at the same phase, so every window counts the same integer and the code moves in 5 °C steps.
      - serious
      - Two capacitors in turn. The trip of one releases the other asynchronously, so the fraction of a ring period carries into the next ramp.
-     - ``logic/tb_counting.sv`` in ``make test`` (trips at 60.00 to 61.00 ring periods in 0.05 steps, M = 128, within 0.02). The transistor conversions at M = 8 from 27 to 37 °C are not run yet.
+     - ``logic/tb_counting.sv`` in ``make test`` (trips at 60.00 to 61.00 ring periods in 0.05 steps, M = 128, within 0.02). Transistor conversions at M = 8 from 27 to 37 °C in 2 °C steps (``make steps``, runs/steps.rst): the code rises by 2 or 3 at every step.
    * - R2
      - At ss_cold a diode-connected pfet_01v8 mirror input needs 1.0 to 1.1 V, so the window input branch has no room and the ramp follows VREF.
      - serious
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A short start pulse falls between slow ring edges and is lost, and a missing VREF stops the ring.
      - serious
      - ``start`` is a level request held at least 10 µs, the 4095-edge guard covers a comparator that never trips, and the host times out on ``done``.
-     - ``logic/tb_request.sv`` covers a held request. The 0.35 MHz Icarus sequence and the run with VREF at 0 V are not built yet.
+     - ``logic/tb_request.sv`` covers a held request. ``benches/logic_tb.sv`` (logic bench) runs R9's sequence at 0.25 MHz, the slowest ring with the coefficient restored: a 50 ns start, ``done`` read 1 µs after a request, ``sel`` changed and ``rst_n`` asserted in a conversion. ``make vref-zero`` converts at ss_cold with VREF at 0 V (runs/vref_zero.rst), and the datasheet gives the host time-out.
    * - R10
      - res_xhigh_po has no temperature coefficient in ngspice, so bias points at the range ends are off by 10 to 20 mV.
      - serious
