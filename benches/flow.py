@@ -4,7 +4,7 @@
 """Stock OpenROAD flow of the control logic on sky130hd, then its timing.
 
 The flow repairs both corners (flow/config.mk). Each corner is then timed
-in its own OpenROAD session on the routed database and its extracted
+in its own OpenROAD run on the routed database and its extracted
 parasitics, with the 5 % derate of flow/constraint.sdc.
 """
 

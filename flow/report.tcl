@@ -2,7 +2,7 @@
 # report.tcl           slack and antenna report of the routed logic
 # =============================================================================
 
-# One corner a session, so no clock latency mixes the corners
+# One corner a run, so no clock latency mixes the corners
 read_liberty $::env(FLOW_LIB)
 read_db $::env(FLOW_RESULTS)/6_final.odb
 read_sdc $::env(FLOW_SDC)

@@ -77,7 +77,7 @@ ngspice holds the kit's res_xhigh_po flat over temperature. Every bench therefor
 
 The datasheet is doc/datasheet.rst.
 
-The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the stock OpenROAD flow (in `$FLOW_HOME`, /opt/orfs/flow by default), Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, /opt/eda/bin/python3 by default), and the sky130A kit under /opt/pdk. Python packages are numpy, scipy and pytest, installed into `.venv` by the Makefile.
+The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the stock OpenROAD flow (in `$FLOW_HOME`, /opt/orfs/flow by default), Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, /opt/eda/bin/python3 by default), and the sky130A kit under /opt/pdk. Python packages are numpy, scipy, pytest and matplotlib (for the datasheet plots), installed into `.venv` by the Makefile.
 
 ## 4. Results
 
