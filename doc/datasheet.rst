@@ -90,7 +90,7 @@ The code is registered when the M-th ramp trips, and ``done`` rises at the same 
 4.2 Longest conversion
 ----------------------
 
-A host must time out on ``done``, because a stopped ring gives no edge at all. The table below gives the longest conversion that the model found, from the accepted request to ``done``, at ss_cold and -40 °C over the nominal die and five mismatch samples, and a time-out 25 % above it (run ``signoff sim signoff/oneslope.toml model`` on commit "Add the model with its trim and noise estimate, the agreement bench, the rail compensation fault and the VREF and step runs").
+A host must time out on ``done``, because a stopped ring gives no edge at all. The table below gives the longest conversion that the model found, from the accepted request to ``done``, at ss_cold and -40 °C over the nominal die and five mismatch samples, and a time-out 25 % above it (model bench in ``make test`` on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages", runs/cpu.rst).
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ After vdd reaches its level, the window current at ss_cold, -40 °C and 1.62 V t
 5. Characteristics
 ==================
 
-The specification's rows are listed below with their limits and figures. Transistor figures are from ``make test`` on a clean clone of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault" (runs/cpu.rst). Model figures are from ``signoff sim signoff/oneslope.toml model`` and ``agreement`` at every corner on commit "Add the model with its trim and noise estimate, the agreement bench, the rail compensation fault and the VREF and step runs". Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
+The specification's rows are listed below with their limits and figures, all from ``make test`` on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages" (runs/cpu.rst). Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
 
 .. list-table::
    :header-rows: 1
@@ -152,8 +152,8 @@ The specification's rows are listed below with their limits and figures. Transis
      - transistors, 5 samples a corner
    * - Inaccuracy after trim, -40 to 125 °C
      - ±2.0 °C
-     - 21.8 °C
-     - -19.8 °C (missed)
+     - 22.1 °C
+     - -20.1 °C (missed)
      - ff_hot, sample 1
      - model, 5 samples a corner
    * - Resolution at M = 128
@@ -246,7 +246,7 @@ A die is converted at 25 and 85 °C at M = 128. With x = (code − 2)/128 read a
 
     T = T_lin + k (T_lin − 25)(T_lin − 85),  k = 7.264e-4 /K
 
-where k is the same for every die. It is the term that gives the tt nominal die the smallest largest error, printed by ``make curvature``. At tt the error after trim is 1.45 °C on the nominal die and 1.05 to 1.56 °C on the five samples.
+where k is the same for every die. It is the term that gives the tt nominal die the smallest largest error, printed by ``make curvature``. At tt the error after trim is 1.45 °C on the nominal die and 1.18 to 1.77 °C on the five samples. The model's runs use the default tolerance of ngspice, and two sign-offs of the same design whose decks differed only in line order moved single samples by up to 0.3 °C, which is the model's precision for this figure.
 
 7. Current, time and energy
 ===========================
@@ -301,7 +301,7 @@ The model's ring and window runs at 25 °C on the nominal die give the code's se
      - 0.153 /K at 25 °C
    * - ss_cold
      - -0.28 °C/mV
-     - 0.50 °C/V
+     - 0.40 °C/V
      - 0.149 /K at -40 °C
    * - ff_hot
      - -0.39 °C/mV
@@ -325,7 +325,7 @@ The ratio change against supply, as temperature, at each corner and temperature 
 
 .. image:: supply_error.png
 
-The three plots are drawn by ``doc/plots.py`` (``make plots``) from the model runs named in Section 5 and the supply runs of the clean-clone ``make test``.
+The three plots are drawn by ``doc/plots.py`` (``make plots``) from the model and supply runs of the sign-off named in Section 5.
 
 10. Layout
 ==========

@@ -100,7 +100,7 @@ The limit is ±2.0 °C from -40 to 125 °C after a trim at 25 and 85 °C with on
      - Reading
    * - 1
      - Design of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault", with the model bench added
-     - tt 1.05 to 1.56 °C, ss_cold 4.34 to 5.42 °C, ff_hot 4.08 to 21.8 °C (nominal dies 1.45, 5.22 and 7.32 °C)
+     - tt 1.18 to 1.77 °C, ss_cold 4.22 to 5.42 °C, ff_hot 4.00 to 22.1 °C (nominal dies 1.45, 5.27 and 7.32 °C), from ``make test`` on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages". The first run on the model's commit read 1.05 to 1.56, 4.34 to 5.42 and 4.08 to 21.8 °C; its decks differed only in line order, so single samples move by up to 0.3 °C with the model's default tolerance.
      - The ratio's curvature differs by corner: the term that each nominal die would want is 7.3e-4 /K at tt, 3.5e-4 /K at ss_cold and 1.47e-3 /K at ff_hot, so the typical term leaves several degrees at the other corners. Even with its own term the ss_cold curve keeps 2.7 °C of third-order error, because the ratio over absolute temperature rises by 24 % from -40 to 125 °C there (12 % at tt). At ff_hot the ratio flattens above 85 °C (0.06 a kelvin against 0.12 below), most in sample 1, whose ring is 14 % slower than the nominal die's at both ends. Every mismatch sample's ring is slower than its nominal die's (6 to 26 % at tt and 25 °C), while the ramps scatter within 4 % on both sides, which points at the ring's starving devices for the next attempt. The ring's rail is VREF plus a pfet source-gate voltage, which falls with temperature at a rate that differs by corner, and the model measured the ring's frequency to fall by 1.3 % for each 10 mV of rail at tt (``ring_rail_sensitivity_per_v``), so the rail's drift alone bends the ratio by an amount that depends on the corner. A rail held flat over temperature is the next circuit to try. Missed.
 
 5. resolution
@@ -117,7 +117,7 @@ The limit is 0.1 °C rms at M = 128. The model bench adds the quantization of on
      - Reading
    * - 1
      - As attempt 1 of inaccuracy
-     - Row, nominal dies: tt 0.187 °C, ss_cold 0.120 °C, ff_hot 0.335 °C. Mismatch samples, printed beside: tt 0.14 to 0.17 °C, ss_cold 0.09 to 0.53 °C, ff_hot 0.29 to 7.9 °C
+     - Row, nominal dies: tt 0.187 °C, ss_cold 0.120 °C, ff_hot 0.335 °C (both runs). Mismatch samples, printed beside, in the clean-clone run: tt 0.14 to 0.17 °C, ss_cold 0.10 to 0.32 °C, ff_hot 0.28 to 17.5 °C
      - The flicker noise of the PTAT bias current dominates: at 25 °C on the tt nominal die its relative density is 2.9e-4 at 1 Hz and 1.7e-5 at 1 kHz, 7.0e-4 rms over a 7 ms conversion, against 1.8e-4 from the rail and 3e-5 from the window current. Its largest sources are the rail's mirror diode and the bias core's output and mirror devices. The quantization is 0.015 °C. At ff_hot the ratio's slope at 125 °C falls to 0.004 a kelvin in sample 1, which turns any noise into degrees. Missed.
    * - 2
      - Trial on a copy, not adopted: the fifteen nfet mirror units of the PTAT bias core and its copies (``xmn1``, ``xmn2a`` to ``xmn2h``, ``xmo1`` to ``xmo5``, ``xmsb``) at w = 8, l = 4 instead of w = 4, l = 2, and the half copy ``xmnp`` at w = 4, l = 4, so each keeps its W/L with four times the gate area

@@ -2,9 +2,9 @@
 Bench CPU times
 ================
 
-The times below are from ``bash .ci/run`` with an empty HOME on a clean clone of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault", on 8 cores, with each sign-off at ``-j 8``. The whole run took 22.3 minutes of wall time and 132 CPU-minutes (user and system time of ``/usr/bin/time``), against the budget of 30 minutes and 150 CPU-minutes. Its last line was SIGNOFF OPEN for oneslope, with only the model rows and items of ``signoff/pending`` open, and SIGNOFF PASS for window_cmp and window_osc_core. Up to three single-threaded simulations of the model and agreement benches, then being written, ran beside it for part of the time, so the figures are slightly high.
+The times below are from ``bash .ci/run`` with an empty HOME on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages", on 8 cores, with each sign-off at ``-j 8`` and nothing else running. The whole run took 34.8 minutes of wall time and 236 CPU-minutes (user and system time of ``/usr/bin/time``). The budget with the model, agreement, flow and faults is 40 minutes and 260 CPU-minutes, with 30 minutes of wall time as the aim, which this run misses by 4.8 minutes. Its last lines were SIGNOFF OPEN for oneslope, with only the items of ``signoff/pending`` open (the inaccuracy and resolution rows), and SIGNOFF PASS for window_cmp and window_osc_core. The faults check planted two faults in oneslope and one in window_osc_core, and each was caught.
 
-Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one single-threaded run on a loaded machine. Every bench's ``minutes`` is at least three times its slowest run. The current bench's 30 minutes were raised to 35 after this record.
+Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one single-threaded run on a loaded machine. Every bench's ``minutes`` is at least three times its slowest run. After this record the conversion bench's went from 25 to 30, the current bench's from 35 to 40 and the flow bench's from 15 to 20.
 
 .. list-table::
    :header-rows: 1
@@ -15,46 +15,58 @@ Each run's time is taken from its run folder, from the first file written to the
      - Slowest run (min)
      - Slowest at
      - minutes
-   * - oneslope, supply
-     - 6
-     - 38.2
-     - 9.02
-     - ff_hot, 125 °C
-     - 35
+   * - oneslope, model
+     - 18
+     - 67.5
+     - 6.51
+     - ss_cold
+     - 30
    * - oneslope, conversion
      - 7
-     - 39.5
-     - 6.91
+     - 45.9
+     - 8.65
      - ff_hot, 125 °C
-     - 25
+     - 30
+   * - oneslope, supply
+     - 6
+     - 37.0
+     - 8.40
+     - ff_hot, 125 °C
+     - 35
+   * - oneslope, agreement
+     - 3
+     - 22.8
+     - 9.03
+     - ff_hot
+     - 30
    * - oneslope, window_vref
      - 16
-     - 22.6
-     - 1.53
-     - ss_cold, sample 1
+     - 20.5
+     - 1.60
+     - tt, sample 2
      - 8
    * - oneslope, window_tb
      - 12
-     - 11.3
-     - 1.18
-     - ff_hot, 125 °C, 1.62 V
+     - 13.9
+     - 1.29
+     - ff_hot, -40 °C, 1.62 V
      - 8
    * - oneslope, current
      - 1
-     - 10.8
-     - 10.8
+     - 11.9
+     - 11.9
      - tt
-     - 35
+     - 40
    * - oneslope, flow
      - 1
-     - 4.5
-     - 4.55
+     - 6.4
+     - 6.41
      - one run
-     - 15
+     - 20
    * - oneslope, ripple
      - 1
-     - 4.0
-     - 3.96
+     - 4.3
+     - 4.31
      - tt
      - 20
    * - oneslope, rail_loop, bias_startup, window_loop
@@ -65,21 +77,23 @@ Each run's time is taken from its run folder, from the first file written to the
      - 3
    * - oneslope, logic
      - 1
-     - 0.02
-     - 0.02
+     - 0.01
+     - 0.01
      - one run
      - 2
    * - window_cmp, cmp_tb
      - 3
-     - 8.4
-     - 2.86
-     - ff_hot
+     - 6.9
+     - 2.43
+     - ss_cold
      - 10
    * - window_osc_core, window_loop
      - 6
      - 0.4
      - 0.08
-     - ff_hot, -40 °C
+     - ss_cold, -40 °C
      - 1
 
-The supply and conversion benches take 60 % of the CPU time. The oneslope configuration's specification check took 18 minutes of wall time, and the two drawn blocks' configurations, which run first, took under 4 minutes together.
+The model bench, at 3.8 CPU-minutes a run on average, is about twice the 2 CPU-minutes planned for it, and together with the conversion and supply benches it takes two thirds of the CPU time. The oneslope configuration's specification check took 30 minutes of wall time.
+
+The earlier record, from the clean-clone run of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault" before the model and agreement benches, took 22.3 minutes of wall time and 132 CPU-minutes, within the 30 minutes and 150 CPU-minutes then set.

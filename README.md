@@ -81,7 +81,7 @@ The project needs the `signoff` command, the project's sign-off tool, which is i
 
 ## 4. Results
 
-Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `make test` on a clean clone of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault" (runs/cpu.rst), whose last lines were SIGNOFF OPEN for oneslope and SIGNOFF PASS for the two drawn blocks.
+Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `make test` on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages" (runs/cpu.rst), whose last lines were SIGNOFF OPEN for oneslope, with only the items of `signoff/pending` open, and SIGNOFF PASS for the two drawn blocks.
 
 | Figure                                     | Value                                                   | Bench, corner                   |
 |--------------------------------------------|---------------------------------------------------------|---------------------------------|
@@ -99,11 +99,9 @@ Every figure below is taken with the resistor temperature coefficient restored. 
 | Comparator delay and rising threshold      | 235 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF   | cmp_tb, window_cmp.toml         |
 | Logic testbench and reset test             | 0 failures in 153 checks, 0 unknown outputs             | logic                           |
 | Routed logic                               | setup slack 7.7 ns, hold slack 0.15 ns, 0 violations    | flow                            |
-| Inaccuracy after trim, M = 128             | 21.8 °C worst, ff_hot sample 1; 1.56 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
+| Inaccuracy after trim, M = 128             | 22.1 °C worst, ff_hot sample 1; 1.77 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
 | Resolution at M = 128                      | 0.335 °C rms at ff_hot, 0.187 at tt (limit 0.1 °C, missed, noise estimate) | model, every corner |
 | Model ratio against a conversion           | 0.415 % worst, tt (limit 0.5 %)                         | agreement, every corner         |
-
-The model and agreement figures are from `signoff sim signoff/oneslope.toml model` and `agreement` at every corner on commit "Add the model with its trim and noise estimate, the agreement bench, the rail compensation fault and the VREF and step runs".
 
 The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator 4,174 µm².
 
@@ -111,4 +109,4 @@ The drawn blocks are shown below. Each is signed off in its own configuration (s
 
 ![comparator](doc/window_cmp.png)
 
-The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. `signoff/pending` lists what is not met or not built: the inaccuracy and resolution rows, which are missed (attempt 1 of 3 recorded), the circuit fault that must move a model figure, the recorded 128-period conversions and the recorded transistor steps of finding R1. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
+The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. `signoff/pending` lists what is not met or not built: the inaccuracy and resolution rows, which are missed (attempts recorded in runs/attempts.rst), the circuit fault that must move a model figure, the recorded 128-period conversions and the recorded transistor steps of finding R1. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
