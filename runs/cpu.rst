@@ -96,4 +96,6 @@ Each run's time is taken from its run folder, from the first file written to the
 
 The model bench, at 3.8 CPU-minutes a run on average, is about twice the 2 CPU-minutes planned for it, and together with the conversion and supply benches it takes two thirds of the CPU time. The oneslope configuration's specification check took 30 minutes of wall time.
 
+A second clean-clone run, of commit "Record the clean-clone times with the model, quote its figures in the datasheet and README, and give three benches three times their slowest run", which changed only documents and ``minutes``, printed the same figures and took 39.0 minutes of wall time and 256 CPU-minutes, just within the budget. Its runs were 10 to 40 % slower than the first run's (supply 49.3 CPU-minutes with 11.4 for its slowest run, model 80.6 with 7.1, window_vref 29.9 with 2.4, cmp_tb 9.8 with 3.4), so the supply bench's ``minutes`` went from 35 to 40 and cmp_tb's from 10 to 12 after it. The budget holds on this machine with little margin, and the 30-minute aim is missed.
+
 The earlier record, from the clean-clone run of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault" before the model and agreement benches, took 22.3 minutes of wall time and 132 CPU-minutes, within the 30 minutes and 150 CPU-minutes then set.
