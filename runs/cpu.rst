@@ -96,6 +96,6 @@ Each run's time is taken from its run folder, from the first file written to the
 
 The model bench, at 3.8 CPU-minutes a run on average, is about twice the 2 CPU-minutes planned for it, and together with the conversion and supply benches it takes two thirds of the CPU time. The oneslope configuration's specification check took 30 minutes of wall time.
 
-A second clean-clone run, of commit "Record the clean-clone times with the model, quote its figures in the datasheet and README, and give three benches three times their slowest run", which changed only documents and ``minutes``, printed the same figures and took 39.0 minutes of wall time and 256 CPU-minutes, just within the budget. Its runs were 10 to 40 % slower than the first run's (supply 49.3 CPU-minutes with 11.4 for its slowest run, model 80.6 with 7.1, window_vref 29.9 with 2.4, cmp_tb 9.8 with 3.4), so the supply bench's ``minutes`` went from 35 to 40 and cmp_tb's from 10 to 12 after it. The budget holds on this machine with little margin, and the 30-minute aim is missed.
+A second clean-clone run, of commit "Record the clean-clone times with the model, quote its figures in the datasheet and README, and give three benches three times their slowest run", which changed only documents and ``minutes``, printed the same figures and took 39.0 minutes of wall time and 256 CPU-minutes, just within the budget. Its runs were 10 to 40 % slower than the first run's (supply 49.3 CPU-minutes with 11.4 for its slowest run, model 80.6 with 7.1, window_vref 29.9 with 2.4, cmp_tb 9.8 with 3.4), so the supply bench's ``minutes`` went from 35 to 40 and cmp_tb's from 10 to 12 after it. A third clean-clone run, of commit "Record the second clean-clone run, and give the supply and comparator benches three times its slowest runs", again printed the same figures but took 46.3 minutes of wall time and 290 CPU-minutes, past the budget of 40 minutes and 260 CPU-minutes. Its runs were another 10 to 40 % slower (model 92.4 CPU-minutes with 10.3 for its slowest run, conversion 65.2 with 11.1, supply 54.6 with 12.4, agreement 30.8 with 11.0, current 16.5), so after it the conversion and agreement benches' ``minutes`` went to 35, the current bench's to 50 and the flow bench's to 25. The budget is therefore not shown to hold: the three runs took 34.8, 39.0 and 46.3 minutes, and the model bench, at 3.8 to 5.1 CPU-minutes a run against the 2 planned, is the first place to cut.
 
 The earlier record, from the clean-clone run of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault" before the model and agreement benches, took 22.3 minutes of wall time and 132 CPU-minutes, within the 30 minutes and 150 CPU-minutes then set.
