@@ -11,8 +11,6 @@ decks give their ratio at the same corner, temperature, supply and VREF.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,21 +23,14 @@ from oneslope import tempco  # noqa: E402
 import model as blocks  # noqa: E402
 import scaled  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
 class AgreementError(RuntimeError):
     pass
 
 
 def conversion_ratio(folder, netlist, header, defined):
     run, _ = scaled.simulate(ROOT / "benches/conversion.spice", folder, netlist, header, defined)
-    post = subprocess.run([sys.executable, str(ROOT / "benches/conversion_post.py")],
-                          env={**os.environ, "SIGNOFF_DIR": str(run)}, capture_output=True, text=True)
-    (run / "post.log").write_text(post.stdout + post.stderr)
-    if post.returncode != 0:
-        raise AgreementError(f"conversion post step failed: {post.stderr.strip()}")
-    figures = dict(match.groups() for match in map(FIGURE.match, post.stdout.splitlines()) if match)
+    output = scaled.post_step(ROOT / "benches/conversion_post.py", run)
+    figures = dict(match.groups() for match in map(scaled.FIGURE.match, output.splitlines()) if match)
     if "ratio" not in figures:
         raise AgreementError("the conversion printed no ratio")
     return float(figures["ratio"])

@@ -38,7 +38,6 @@ KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spi
 TEMPS = (-40.0, -5.0, 25.0, 55.0, 85.0, 125.0)
 SUPPLIES = (1.62, 1.98)
 REFERENCES = (0.45, 0.55)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # The ring period is within 1e-3 of its final value 12 us after the kick at
 # every corner (supply bench: within 1e-4 by 19 us).
@@ -53,7 +52,7 @@ FIRST_RING = 4.5e-6
 FIRST_RAMP = 88e-6
 
 PARK = """
-xpark_{name} {node} {node} vdd_park vdd_park sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"""
+xpark_{name} {node} {node} vdd_park vdd_park sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode in place of the absent block's input"""
 
 COMMON = """.include {header}
 .include {netlist}
@@ -145,7 +144,7 @@ RING_NOISE = """* model: ring bias current noise
 {common}
 vsense ibias_ring copy_in 0
 itest  0 copy_in dc 0 ac 1
-xcopy  copy_in copy_in vdd_park vdd_park sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=3.18 ps=3.18
+xcopy  copy_in copy_in vdd_park vdd_park sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=3.18 ps=3.18  $ size of the ring's input diode
 {parks}
 {homotopy}
 
@@ -251,7 +250,7 @@ def simulate(folder, name, text, figures):
         raise ModelBenchError(f"{name}: ngspice failed ({errors[:1] or result.returncode}), see {run / 'run.log'}")
     found = {}
     for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
+        match = scaled.FIGURE.match(line)
         if match:
             found[match.group(1)] = float(match.group(2))
     missing = [figure for figure in figures if figure not in found]

@@ -146,6 +146,16 @@ def simulate(deck, folder, netlist, header, defined):
     return run, figures
 
 
+def post_step(script, run):
+    """What a post script prints for one run's folder."""
+    post = subprocess.run([sys.executable, str(script)], env={**os.environ, "SIGNOFF_DIR": str(run)},
+                          capture_output=True, text=True)
+    (run / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        raise BenchError(f"post step failed: {post.stderr.strip()}")
+    return post.stdout
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("decks", nargs="+", type=Path)
@@ -159,11 +169,7 @@ def main():
         for name, value in figures:
             print(f"{name} = {value}")
         if options.post:
-            post = subprocess.run([sys.executable, options.post], env={**os.environ, "SIGNOFF_DIR": str(run)},
-                                  capture_output=True, text=True)
-            sys.stdout.write(post.stdout)
-            if post.returncode != 0:
-                raise BenchError(f"post step failed: {post.stderr.strip()}")
+            sys.stdout.write(post_step(options.post, run))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,6 @@ The deck is the conversion bench's (benches/conversion.spice) with sel at
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -39,11 +38,7 @@ def main():
     run, figures = scaled.simulate(deck, folder, netlist, header, defined)
     for name, value in figures:
         print(f"{name} = {value}")
-    post = subprocess.run([sys.executable, str(ROOT / "benches/conversion_post.py")],
-                          env={**os.environ, "SIGNOFF_DIR": str(run)}, capture_output=True, text=True)
-    sys.stdout.write(post.stdout)
-    if post.returncode != 0:
-        raise scaled.BenchError(f"post step failed: {post.stderr.strip()}")
+    sys.stdout.write(scaled.post_step(ROOT / "benches/conversion_post.py", run))
 
 
 if __name__ == "__main__":

@@ -178,8 +178,20 @@ The figures in each section come from the testbench of that block, run through `
 =====================
 
 7.1 Pin spacing at 40 % utilisation
-   The stock flow at a core utilisation of 40 % left one met3 spacing violation between the ``cmp_b`` pin and a VSS shape, which 27 passes of the detailed router did not clear. At 30 % the logic routes with no violation.
+   A run of the stock flow with ``flow/config.mk`` at a core utilisation of 40 % left one met3 spacing violation between the ``cmp_b`` pin and a VSS shape, which 27 passes of the detailed router did not clear. At 30 % the logic routes with no violation (flow bench in the clean-clone sign-offs of runs/cpu.rst).
 
 7.2 Comparator release path against the output delay
-   The first constraints gave every output a delay of a fifth of the clock, so the 10 ns limit on the path from each comparator to the other capacitor's reset became a required time of -70 ns. The reset outputs now have no output delay, because their switches need nothing from the ring edge, and the path meets its limit with 7.7 ns to spare at the slow corner.
+   The first constraints gave every output a delay of a fifth of the clock, so the 10 ns limit on the path from each comparator to the other capacitor's reset became a required time of -70 ns. The reset outputs now have no output delay, because their switches need nothing from the ring edge, and the path meets its limit with 7.7 ns to spare at the slow corner (flow bench, runs/cpu.rst).
+
+8. Model rows
+=============
+
+8.1 Curvature that differs by corner (open)
+   After the trim at 25 and 85 °C with the fixed term from the tt nominal die, the model bench read 22.1 °C at ff_hot sample 1, 5.4 °C at ss_cold and 1.77 °C at tt (clean-clone sign-off of runs/cpu.rst), against ±2.0 °C. The term that each nominal die would want is 7.3e-4, 3.5e-4 and 1.47e-3 /K at tt, ss_cold and ff_hot. The likely cause is the ring's rail, VREF plus a pfet source-gate voltage, whose drift over temperature differs by corner, with the ring's frequency falling 1.3 % for each 10 mV of rail. No fix is adopted yet (runs/attempts.rst, inaccuracy).
+
+8.2 Flicker noise of the bias current (open)
+   The model's noise estimate gave 0.335 °C rms at ff_hot and 0.187 °C at tt against 0.1 °C, from the flicker noise of the PTAT core's diode and output copy. Four times their gate area cut the figure by 40 % in a trial that was not adopted, because the row still missed (runs/attempts.rst, resolution).
+
+8.3 Model precision
+   Two sign-offs whose model decks differed only in line order moved single mismatch samples of the inaccuracy figure by up to 0.3 °C, because the model's runs use ngspice's default tolerance. The datasheet states this precision. A tighter tolerance was not taken, because the model bench already costs twice its planned CPU time.
 

@@ -118,7 +118,7 @@ The limit is 0.1 °C rms at M = 128. The model bench adds the quantization of on
    * - 1
      - As attempt 1 of inaccuracy
      - Row, nominal dies: tt 0.187 °C, ss_cold 0.120 °C, ff_hot 0.335 °C (both runs). Mismatch samples, printed beside, in the clean-clone run: tt 0.14 to 0.17 °C, ss_cold 0.10 to 0.32 °C, ff_hot 0.28 to 17.5 °C
-     - The flicker noise of the PTAT bias current dominates: at 25 °C on the tt nominal die its relative density is 2.9e-4 at 1 Hz and 1.7e-5 at 1 kHz, 7.0e-4 rms over a 7 ms conversion, against 1.8e-4 from the rail and 3e-5 from the window current. Its largest sources are the rail's mirror diode and the bias core's output and mirror devices. The quantization is 0.015 °C. At ff_hot the ratio's slope at 125 °C falls to 0.004 a kelvin in sample 1, which turns any noise into degrees. Missed.
+     - The flicker noise of the PTAT bias current dominates: at 25 °C on the tt nominal die its relative density is 2.9e-4 at 1 Hz and 1.7e-5 at 1 kHz, 7.0e-4 rms over a 7 ms conversion, against 1.8e-4 from the rail and 3e-5 from the window current. Its largest sources are the flicker noise of the bias core's diode ``xmn1`` and of the ring's output copy ``xmo1``; the rail's own noise comes mostly from its sink diode. The quantization is 0.015 °C. At ff_hot the ratio's slope at 125 °C falls to 0.004 a kelvin in sample 1, which turns any noise into degrees. Missed.
    * - 2
      - Trial on a copy, not adopted: the fifteen nfet mirror units of the PTAT bias core and its copies (``xmn1``, ``xmn2a`` to ``xmn2h``, ``xmo1`` to ``xmo5``, ``xmsb``) at w = 8, l = 4 instead of w = 4, l = 2, and the half copy ``xmnp`` at w = 4, l = 4, so each keeps its W/L with four times the gate area
      - Row, nominal dies: tt 0.113 °C, ss_cold 0.072 °C, ff_hot 0.201 °C (``signoff sim signoff/oneslope.toml model --samples 0`` on the copy)
