@@ -8,7 +8,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic layout extract pictures plots convert curvature vref-zero steps crossings test pytest logic-test signoff pending clean
+.PHONY: all venv logic layout extract pictures plots convert curvature curvature-check vref-zero steps conversions crossings test pytest logic-test signoff pending clean
 
 all: test
 
@@ -73,6 +73,10 @@ curvature: venv layout
 		--out build/curvature | tee build/curvature.log
 	@grep -o "curvature_fit=[^,]*" build/curvature.log
 
+# The same run, held against CURVATURE: fails when the term is stale.
+curvature-check: venv layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) benches/curvature_check.py
+
 # -----------------------------------------------------------------------------
 # Conversions with VREF at 0 V, outside CI
 # -----------------------------------------------------------------------------
@@ -92,6 +96,16 @@ vref-zero: venv logic layout
 
 steps: venv logic layout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim runs/steps.toml steps -j 6 --out build/steps
+
+# -----------------------------------------------------------------------------
+# Conversions at M = 128, outside CI
+# -----------------------------------------------------------------------------
+# One at each corner's own temperature, one core each, several hours each.
+# Recorded in runs/conversions.rst.
+
+conversions: venv logic layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim runs/conversions.toml conversion_128 -j 3 \
+		--out build/conversions
 
 # -----------------------------------------------------------------------------
 # Crossing runs, outside CI

@@ -1,13 +1,16 @@
 # =============================================================================
-# steps.py             whole-circuit conversion at M = 8
+# steps.py             whole-circuit conversion at M = 8, 32 or 128
 # =============================================================================
-"""One whole-circuit conversion at M = 8, for the code against temperature.
+"""One whole-circuit conversion at M = 8 (or --periods 32, 128).
 
-The deck is the conversion bench's (benches/conversion.spice) with sel at
-01 and a ceiling for eight ramps. Its figures come from the same post step.
+The deck is the conversion bench's (benches/conversion.spice) with sel set
+for M and a ceiling for M ramps. Its figures come from the same post step,
+and the run's own CPU time is printed beside them.
 """
 
+import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,28 +19,48 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import scaled  # noqa: E402
 
-# Start near 45 us at ss_cold, then eight ramps of at most 84 us, plus 10 %
-CHANGES = {
-    "vsel0   host_sel0  0 0\n": "vsel0   host_sel0  0 {vdd}\n",
-    "tran 20n 330u\n": "tran 20n 790u\n",
-    "echo $&code 2 ": "echo $&code 8 ",
-}
+# sel picks M = 2 << (2 sel) in the logic.
+SELECT = {8: (0, 1), 32: (1, 0), 128: (1, 1)}
+
+# ngspice's own time for the transient
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def changes(periods):
+    """Deck lines for M ramps: sel, ceiling and the M printed with the code."""
+    sel1, sel0 = SELECT[periods]
+    # Start near 45 us at ss_cold, then M ramps of at most 84 us, plus 10 %
+    ceiling = (45 + periods * 84) * 1.1
+    return {
+        "vsel1   host_sel1  0 0\n": f"vsel1   host_sel1  0 {'{vdd}' if sel1 else 0}\n",
+        "vsel0   host_sel0  0 0\n": f"vsel0   host_sel0  0 {'{vdd}' if sel0 else 0}\n",
+        "tran 20n 330u\n": f"tran 20n {ceiling:.0f}u\n",
+        "echo $&code 2 ": f"echo $&code {periods} ",
+    }
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--periods", type=int, default=8, choices=sorted(SELECT))
+    periods = parser.parse_args().periods
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     text = (ROOT / "benches/conversion.spice").read_text().replace("../circuits/", f"{ROOT}/circuits/")
-    for old, new in CHANGES.items():
+    for old, new in changes(periods).items():
         if text.count(old) != 1:
             raise scaled.BenchError(f"conversion.spice no longer holds {old.strip()!r} once")
         text = text.replace(old, new)
-    deck = folder / "conversion_m8.spice"
+    deck = folder / f"conversion_m{periods}.spice"
     deck.write_text(text)
 
     netlist, header, defined = scaled.scaled_netlist(folder)
     run, figures = scaled.simulate(deck, folder, netlist, header, defined)
     for name, value in figures:
         print(f"{name} = {value}")
+    analysis = ANALYSIS.search((run / "run.log").read_text())
+    if not analysis:
+        raise scaled.BenchError(f"no analysis time in {run / 'run.log'}")
+    print(f"analysis_min = {float(analysis.group(1)) / 60:.2f}")
     sys.stdout.write(scaled.post_step(ROOT / "benches/conversion_post.py", run))
 
 

@@ -237,7 +237,7 @@ The specification's rows are listed below with their limits and figures, all fro
 
 The stretch rows are supply error within 0.5 °C, met at 0.31 °C, and inaccuracy within ±1.0 °C, missed. The project's own rows (ramp start within 5 mV of ground, trip within 15 mV of VREF, gap within 50 ns, discharge within four ring cycles, and the VREF row at ff, 125 °C and 1.62 V) are all met (README, Section 4).
 
-The inaccuracy and resolution rows are missed. The ratio's curvature differs by corner, so the fixed second-order term from the typical corner leaves several degrees at ss_cold and ff_hot, and the flicker noise of the PTAT bias current dominates the resolution. The attempts on both are recorded in runs/attempts.rst, and both rows stand in ``signoff/pending``.
+The inaccuracy and resolution rows are missed, each after three recorded attempts (runs/attempts.rst), and both stand in ``signoff/pending``. The ratio's curvature differs by corner, so the fixed second-order term from the typical corner leaves several degrees at ss_cold and ff_hot: the charge that the bias current delivers in one ring period rises with temperature by a different amount at each corner. The flicker noise of the PTAT bias current dominates the resolution. Trials on copies reached 5.70 °C and 0.128 °C at their worst dies and were not adopted, for the reasons recorded there.
 
 6. Trim
 =======
@@ -246,7 +246,7 @@ A die is converted at 25 and 85 °C at M = 128. With x = (code − 2)/128 read a
 
     T = T_lin + k (T_lin − 25)(T_lin − 85),  k = 7.264e-4 /K
 
-where k is the same for every die. It is the term that gives the tt nominal die the smallest largest error, printed by ``make curvature``. At tt the error after trim is 1.45 °C on the nominal die and 1.18 to 1.77 °C on the five samples. The model's runs use the default tolerance of ngspice, and two sign-offs of the same design whose decks differed only in line order moved single samples by up to 0.3 °C, which is the model's precision for this figure.
+where k is the same for every die. It is the term that gives the tt nominal die the smallest largest error, printed by ``make curvature`` (7.264e-4 /K); ``make curvature-check`` fails when the circuit's own term moves more than 5 % from it, and read 7.271e-4 /K (``make curvature-check`` on the commit that added it). At tt the error after trim is 1.45 °C on the nominal die and 1.18 to 1.77 °C on the five samples. The model's runs use the default tolerance of ngspice, and two sign-offs of the same design whose decks differed only in line order moved single samples by up to 0.3 °C, which is the model's precision for this figure.
 
 7. Current, time and energy
 ===========================

@@ -32,8 +32,9 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
 # Fixed second-order trim term, 1/K. It is the value that `make curvature`
-# prints (curvature_fit of the model bench at tt, nominal die): the one that
-# gives that curve the smallest largest error after trim.
+# printed when it was set (curvature_fit of the model bench at tt, nominal
+# die): the one that gives that curve the smallest largest error after trim.
+# benches/curvature_check.py holds it within 5 % of what the circuit gives.
 CURVATURE = 7.264e-4
 
 # Ring cycles outside the ramps: two to synchronise start, one to accept,

@@ -17,3 +17,15 @@ This folder keeps the recorded results of runs that are too long or too early fo
      - block benches at the crossings of process, supply, temperature and passives, with the one missed row and its cause
    * - ``crossings.toml``
      - configuration of the crossing runs, kept out of ``signoff/`` so that CI does not run it
+   * - ``conversions.rst``
+     - whole-circuit conversions at M = 128 at tt, ss_cold and ff_hot, with code, ratio and CPU time (``make conversions``)
+   * - ``conversions.toml``
+     - configuration of those conversions, outside CI
+   * - ``steps.rst``
+     - conversions at M = 8 from 27 to 37 °C in 2 °C steps (``make steps``)
+   * - ``steps.toml``
+     - configuration of those conversions, outside CI
+   * - ``tempco.rst``
+     - what restoring the resistor temperature coefficient moved
+   * - ``vref_zero.rst``
+     - conversions with VREF at 0 V (``make vref-zero``)

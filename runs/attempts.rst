@@ -102,6 +102,16 @@ The limit is ±2.0 °C from -40 to 125 °C after a trim at 25 and 85 °C with on
      - Design of commit "Find the VREF bench's operating point by source stepping, and add the logic testbench, reset test, routed flow and logic fault", with the model bench added
      - tt 1.18 to 1.77 °C, ss_cold 4.22 to 5.42 °C, ff_hot 4.00 to 22.1 °C (nominal dies 1.45, 5.27 and 7.32 °C), from ``make test`` on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages". The first run on the model's commit read 1.05 to 1.56, 4.34 to 5.42 and 4.08 to 21.8 °C; its decks differed only in line order, so single samples move by up to 0.3 °C with the model's default tolerance.
      - The ratio's curvature differs by corner: the term that each nominal die would want is 7.3e-4 /K at tt, 3.5e-4 /K at ss_cold and 1.47e-3 /K at ff_hot, so the typical term leaves several degrees at the other corners. Even with its own term the ss_cold curve keeps 2.7 °C of third-order error, because the ratio over absolute temperature rises by 24 % from -40 to 125 °C there (12 % at tt). At ff_hot the ratio flattens above 85 °C (0.06 a kelvin against 0.12 below), most in sample 1, whose ring is 14 % slower than the nominal die's at both ends. Every mismatch sample's ring is slower than its nominal die's (6 to 26 % at tt and 25 °C), while the ramps scatter within 4 % on both sides, which points at the ring's starving devices for the next attempt. The ring's rail is VREF plus a pfet source-gate voltage, which falls with temperature at a rate that differs by corner, and the model measured the ring's frequency to fall by 1.3 % for each 10 mV of rail at tt (``ring_rail_sensitivity_per_v``), so the rail's drift alone bends the ratio by an amount that depends on the corner. A rail held flat over temperature is the next circuit to try. Missed.
+   * - 2
+     - Trial on a copy, not adopted: the ring stage's switches ``xup`` and ``xdown`` at l = 1 instead of 0.5 (w = 0.42), for less off-state leakage at the timing nodes
+     - tt 1.20 to 2.57 °C, ss_cold 3.16 to 5.70 °C, ff_hot 1.50 to 4.11 °C (nominal ff_hot 3.92 °C), worst 5.70 °C at ss_cold sample 2, with the present term (``signoff sim signoff/oneslope.toml model -j 3`` on the copy)
+     - Before this attempt, ring-only sweeps on copies (the model bench's ring, bias-copy and rail decks at its six temperatures, with the nominal dies' ramps) showed that attempt 1's suspect is not the cause: the rail stays within 35 mV over -40 to 125 °C at every corner. What moves is the charge that the ring's bias current delivers in one period (period times current): from -40 to 125 °C it rises by 9 % at tt, 3 % at ss_cold and 19 % at ff_hot, so the ring's delay is not the plain C·V/I that a PTAT ratio needs. Its rise, and so the ratio's curvature, is largest where the off switches leak most (ff, 125 °C). Longer switches leak less: the term that the ff_hot nominal die wants fell from 1.47e-3 to 1.05e-3 /K, and its sample 1 from 22.1 to 3.9 °C. The worst die is now at ss_cold, whose samples want terms from -7e-5 to 3.5e-4 /K, against 5.8e-4 to 7.1e-4 /K at tt. In the ring-only sweep of this copy at tt the charge per period moved by up to 2.5 % from one temperature to the next, where the committed ring's moves smoothly, so its period read over ten periods after 12 µs is less settled. Missed.
+   * - 3
+     - Trial on a copy, not adopted: attempt 2's switches, the five timing capacitors at twice the area (MIM 3.07 × 3.07 µm), so that the switches' gate and junction charge is a smaller share of each node, and the bias and rail changes of resolution attempt 3; the fixed term taken again from this copy's tt nominal die (3.843e-4 /K)
+     - tt 1.98 to 3.06 °C on four samples, and 147.7 °C on sample 1; ss_cold 4.34 to 5.28 °C; ff_hot 3.87 to 5.33 °C (``signoff sim signoff/oneslope.toml model -j 4`` on the copy). Resolution on the nominal dies: tt 0.094, ss_cold 0.069, ff_hot 0.128 °C
+     - The terms that the dies want now span -2e-4 to 8e-4 /K (2e-4 to 1.5e-3 /K before), but the tt nominal die keeps 3.07 °C even with its own term, so its curve has a larger third-order part than the committed ring's; this ring is also slower (403 kHz at tt and 25 °C, against 720 kHz). At tt sample 1 and 25 °C the model read a 62 ns period, which is not a five-stage ring's; that run was not examined further. The rail loop's phase margin fell to 13.8 ° at tt and 125 °C (``rail_loop`` on the copy, limit 45 °); which of the changes caused it was not isolated. The change was not adopted, because it misses the row by more than attempt 2 at the worst die, leaves a ring start that the bench does not always meet, and breaks the rail loop. Missed.
+
+After three attempts the row stays missed and pending. The committed design's figure is 22.1 °C (attempt 1); the best trial, attempt 2, reached 5.70 °C. What would meet the row is a ring whose delay per stage is set by a linear capacitor and a threshold that does not move with temperature, rather than by the switching points of its own transistors; that is a new ring, not a size change.
 
 5. resolution
 =============
@@ -123,3 +133,9 @@ The limit is 0.1 °C rms at M = 128. The model bench adds the quantization of on
      - Trial on a copy, not adopted: the fifteen nfet mirror units of the PTAT bias core and its copies (``xmn1``, ``xmn2a`` to ``xmn2h``, ``xmo1`` to ``xmo5``, ``xmsb``) at w = 8, l = 4 instead of w = 4, l = 2, and the half copy ``xmnp`` at w = 4, l = 4, so each keeps its W/L with four times the gate area
      - Row, nominal dies: tt 0.113 °C, ss_cold 0.072 °C, ff_hot 0.201 °C (``signoff sim signoff/oneslope.toml model --samples 0`` on the copy)
      - The bias core's flicker halves as expected and the figure falls by 40 % at every corner, but tt and ff_hot still miss, where the rail's noise and, at ff_hot, the lower slope remain. The ring runs 2 % faster at tt and the ratio's curvature moves, so the fixed trim term would have to be taken again (inaccuracy at tt read 2.93 °C with the present term). The change was not adopted, because it leaves the row missed and moves every other figure. Missed.
+   * - 3
+     - Trial on a copy, not adopted: attempt 2's nfet units, the pfet mirror pair ``xmp1`` and ``xmp2`` at w = 4, l = 16 (from w = 2, l = 8), with ``xmp3`` and ``xmsa`` scaled alike, and the ring rail's sink diode and sinks (``xdiode``, ``xsink_a`` to ``xsink_c``) at w = 4, l = 8 (from w = 2, l = 4), each at its W/L with four times the gate area
+     - Row, nominal dies: tt 0.106 °C, ss_cold 0.070 °C, ff_hot 0.173 °C (``signoff sim signoff/oneslope.toml model --corner CORNER --samples 0`` on the copy)
+     - The pfet mirror and the rail's sinks were the next flicker sources after attempt 2. The figure falls by a further 6 % at tt and 14 % at ff_hot, and tt misses by 6 %. With the ring of inaccuracy attempt 3 on top, the same copy read tt 0.094, ss_cold 0.069 and ff_hot 0.128 °C, so only ff_hot missed, where the ratio's slope at 125 °C is lowest; but that copy's rail loop kept only 13.8 ° of phase margin at tt and 125 °C, and its inaccuracy was worse than attempt 2's. Not adopted, for the rail loop and because the row stays missed at ff_hot. Missed.
+
+After three attempts the row stays missed and pending with the committed design's 0.335 °C at ff_hot; the best trial reached 0.128 °C.
