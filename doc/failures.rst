@@ -1,6 +1,6 @@
-=======================
+========================
 oneslope design failures
-=======================
+========================
 
 Each entry gives what failed, its cause and its fix. Open entries are marked as such.
 

@@ -2,6 +2,106 @@
 Bench CPU times
 ================
 
+Latest record
+=============
+
+The times below are from ``bash .ci/run`` with an empty HOME on a clean clone of commit "Record the second and third attempts on the model rows, add the trim term check and the circuit fault that bends the ratio's curve, and set up the 128-period conversions", on 8 cores, with each sign-off at ``-j 8``. One other single-threaded simulation ran beside it for the whole run (the 128-period conversion at tt of ``runs/conversions.rst``), so one core of the eight was taken. The whole run took 41.2 minutes of wall time and 214 CPU-minutes (user and system time of ``/usr/bin/time``), within the 260 CPU-minutes but 1.2 minutes past the 40 minutes of wall time and 11 past the 30 aimed at. Its last lines were SIGNOFF OPEN for oneslope, with only the items of ``signoff/pending`` open (the inaccuracy and resolution rows), and SIGNOFF PASS for window_cmp and window_osc_core. The faults check planted three faults in oneslope and one in window_osc_core, and each was caught.
+
+The oneslope specification check took 27.9 minutes of wall time and its faults check 9.5 minutes. Most of the latter is the trim term check of the fault that bends the ratio's curve, which runs the model bench at tt on the nominal die once on a clean copy and once on the faulty one, one after the other (about 4 to 5 minutes each). That check is the first place to cut: it needs only the ring and window runs at the six temperatures, not the noise and sensitivity runs of the nominal die, which would save about a third of it. A clean-clone run of the same commit just before, with three such conversions beside it on three cores, took 55.0 minutes and 256 CPU-minutes and printed the same verdicts.
+
+Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one single-threaded run on a loaded machine. Every bench's ``minutes`` is at least three times its slowest run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - Total (min)
+     - Slowest run (min)
+     - Slowest at
+     - minutes
+   * - oneslope, model
+     - 18
+     - 68.7
+     - 5.91
+     - ss_cold
+     - 30
+   * - oneslope, supply
+     - 6
+     - 37.9
+     - 8.72
+     - ff_hot, 125 °C
+     - 40
+   * - oneslope, conversion
+     - 7
+     - 37.8
+     - 6.71
+     - ff_hot, 125 °C
+     - 35
+   * - oneslope, window_vref
+     - 16
+     - 21.7
+     - 1.50
+     - tt, sample 3
+     - 8
+   * - oneslope, agreement
+     - 3
+     - 18.0
+     - 7.14
+     - ff_hot
+     - 35
+   * - oneslope, current
+     - 1
+     - 11.5
+     - 11.5
+     - tt
+     - 50
+   * - oneslope, window_tb
+     - 12
+     - 11.3
+     - 1.03
+     - ff_hot, 125 °C, 1.62 V
+     - 8
+   * - oneslope, flow
+     - 1
+     - 4.9
+     - 4.89
+     - one run
+     - 25
+   * - oneslope, ripple
+     - 1
+     - 4.2
+     - 4.21
+     - tt
+     - 20
+   * - oneslope, rail_loop, bias_startup, window_loop
+     - 18
+     - 1.3
+     - 0.11
+     - ss_cold, 125 °C (rail_loop)
+     - 3
+   * - oneslope, logic
+     - 1
+     - 0.02
+     - 0.02
+     - one run
+     - 2
+   * - window_cmp, cmp_tb
+     - 3
+     - 6.8
+     - 2.42
+     - ss_cold
+     - 12
+   * - window_osc_core, window_loop
+     - 6
+     - 0.4
+     - 0.08
+     - tt, -40 °C
+     - 1
+
+Earlier records
+===============
+
 The times below are from ``bash .ci/run`` with an empty HOME on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages", on 8 cores, with each sign-off at ``-j 8`` and nothing else running. The whole run took 34.8 minutes of wall time and 236 CPU-minutes (user and system time of ``/usr/bin/time``). The budget with the model, agreement, flow and faults is 40 minutes and 260 CPU-minutes, with 30 minutes of wall time as the aim, which this run misses by 4.8 minutes. Its last lines were SIGNOFF OPEN for oneslope, with only the items of ``signoff/pending`` open (the inaccuracy and resolution rows), and SIGNOFF PASS for window_cmp and window_osc_core. The faults check planted two faults in oneslope and one in window_osc_core, and each was caught.
 
 Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one single-threaded run on a loaded machine. Every bench's ``minutes`` is at least three times its slowest run. After this record the conversion bench's went from 25 to 30, the current bench's from 35 to 40 and the flow bench's from 15 to 20.
