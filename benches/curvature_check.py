@@ -14,8 +14,8 @@ a run), takes the curvature_fit that it prints, and fails when the committed
 term differs from it by more than TOLERANCE of its value.
 """
 
-import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -52,16 +52,17 @@ def stale(fitted, committed, tolerance=TOLERANCE):
 
 
 def model_run():
-    """Run the model bench at tt on the nominal die, and return its spec folder."""
+    """Run the model bench at tt on the nominal die, and return its spec folder.
+
+    The sign-off command's own verdict on that run is not read here: only
+    the bench's own output, which must hold the fitted term.
+    """
     out = ROOT / "build" / "curvature_check"
+    shutil.rmtree(out, ignore_errors=True)
     result = subprocess.run(["signoff", "sim", "signoff/oneslope.toml", "model", "--corner", "tt",
                              "--samples", "0", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
-    # The sign-off command also exits non-zero for a missed row, so the run
-    # is judged by its report line: one for the model at tt, with figures.
-    lines = [line for line in result.stdout.splitlines() if line.startswith("model tt:")]
-    if len(lines) != 1 or "exited with" in lines[0] or "curvature_fit=" not in lines[0]:
-        raise CheckError(f"the model run failed: {result.stderr.strip() or result.stdout.strip()}")
+    sys.stderr.write(result.stderr)
     return out / "spec"
 
 
