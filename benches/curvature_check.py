@@ -9,11 +9,13 @@ The fixed second-order trim term is taken once from the typical corner's
 nominal die (``make curvature``) and written into the product code. A
 circuit change that bends the ratio's curve leaves that constant stale, and
 every trimmed die then carries the difference. This check runs the model
-bench at tt on the nominal die (or reads RUN_FOLDER, the spec folder of such
-a run), takes the curvature_fit that it prints, and fails when the committed
+bench's ring and window runs at tt on the nominal die, one worker a
+temperature (or reads RUN_FOLDER, the spec folder of a model run at tt),
+takes the curvature_fit that it prints, and fails when the committed
 term differs from it by more than TOLERANCE of its value.
 """
 
+import os
 import re
 import shutil
 import subprocess
@@ -52,15 +54,18 @@ def stale(fitted, committed, tolerance=TOLERANCE):
 
 
 def model_run():
-    """Run the model bench at tt on the nominal die, and return its spec folder.
+    """Run the model bench's curve runs at tt on the nominal die, and return its spec folder.
 
     The sign-off command's own verdict on that run is not read here: only
     the bench's own output, which must hold the fitted term.
     """
     out = ROOT / "build" / "curvature_check"
     shutil.rmtree(out, ignore_errors=True)
+    # The bench's ring and window runs alone, one worker a temperature
+    env = dict(os.environ, ONESLOPE_MODEL_RUNS="curve")
     result = subprocess.run(["signoff", "sim", "signoff/oneslope.toml", "model", "--corner", "tt",
-                             "--samples", "0", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                             "--samples", "0", "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
+                            env=env)
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)
     return out / "spec"

@@ -15,12 +15,20 @@ added by hand, because ngspice's res_xhigh_po body is silent. The noise
 figure is an estimate, because ngspice has no periodic noise analysis.
 
     model.py              prints inaccuracy_c, resolution_c and the figures beside them
+
+With ONESLOPE_MODEL_RUNS=curve in its environment, the bench makes the ring
+and window runs alone, one worker a temperature, and prints the
+curvature_fit that they give. These are the trim term check's runs
+(benches/curvature_check.py). They start each temperature from the slowest
+ring and longest ramp rather than from the temperature before, so they can
+run at once.
 """
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -323,7 +331,29 @@ def label(temp):
     return f"{'m' if temp < 0 else 'p'}{abs(temp):.0f}"
 
 
+def block_pair(folder, temp, supply, vref):
+    """The ring and window runs at one temperature, from the first guesses."""
+    ring_ns = ring_run(folder, temp, supply, vref, FIRST_RING)[0]
+    ramp_us = window_run(folder, temp, supply, vref, FIRST_RAMP)[0]
+    return ring_ns * 1e-9, ramp_us * 1e-6
+
+
+def curve_sweep(folder, supply, vref):
+    """The ratio's curve alone, one worker a temperature, and its fitted term."""
+    with ThreadPoolExecutor(max_workers=min(len(TEMPS), os.cpu_count() or 1)) as pool:
+        pairs = list(pool.map(lambda temp: block_pair(folder, temp, supply, vref), TEMPS))
+    for temp, (ring, ramp) in zip(TEMPS, pairs):
+        print(f"ring_ns_{label(temp)} = {ring * 1e9:.3f}")
+        print(f"ramp_us_{label(temp)} = {ramp * 1e6:.4f}")
+    curve = model.ratio_curve(np.array(TEMPS), [ring for ring, _ in pairs], [ramp for _, ramp in pairs])
+    print(f"curvature_fit = {model.curvature_of(curve):.6e}")
+
+
 def main():
+    runs = os.environ.get("ONESLOPE_MODEL_RUNS", "all")
+    if runs not in ("all", "curve"):
+        raise ModelBenchError(f"ONESLOPE_MODEL_RUNS is {runs!r}, not all or curve")
+    curve_only = runs == "curve"
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -344,6 +374,10 @@ def main():
         (folder / f"header_{temp:+.0f}.spice").write_text(tempco.TEMP.sub(f".temp {temp:g}", header))
         (folder / f"cells_{temp:+.0f}.spice").write_text(
             tempco.scale_netlist(netlist, rs, temp, expected=expected))
+
+    if curve_only:
+        curve_sweep(folder, supply, vref)
+        return
 
     # Ring and window against temperature
     ring, ramp, ring_current, bias_current, window_current = {}, {}, {}, {}, {}
