@@ -5,6 +5,105 @@ Bench CPU times
 Latest record
 =============
 
+The times below are from ``bash .ci/run`` with an empty HOME on a clean clone of commit "Run the trim term check's ring and window runs one worker a temperature, without the noise and sensitivity runs", on 8 cores, with each sign-off at ``-j 8``. The three 128-period conversions of ``runs/conversions.rst`` had been started before it and were held stopped (SIGSTOP) for the whole run, so nothing else ran on the machine. The whole run took 18.1 minutes of wall time and 124 CPU-minutes (user and system time of ``/usr/bin/time``), within the 40 minutes and 260 CPU-minutes and the 30 minutes aimed at. Its last lines were SIGNOFF OPEN for oneslope, with only the items of ``signoff/pending`` open (the inaccuracy and resolution rows), and SIGNOFF PASS for window_cmp and window_osc_core. The faults check planted three faults in oneslope and one in window_osc_core, and each was caught.
+
+The oneslope specification check took 14.4 minutes of wall time and its faults check 65 s, down from 9.5 minutes, because the trim term check now makes only the model bench's ring and window runs, one worker a temperature. Every other bench ran as many runs as in the record before, in about half the time each: the same commands ran about twice as fast on this machine as on the day of the records below, so times from different records are not to be compared with each other.
+
+Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one single-threaded run on a loaded machine. Every bench's ``minutes`` is at least three times its slowest run here and in the record before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - Total (min)
+     - Slowest run (min)
+     - Slowest at
+     - minutes
+   * - oneslope, model
+     - 18
+     - 35.4
+     - 3.50
+     - ss_cold
+     - 30
+   * - oneslope, supply
+     - 6
+     - 20.4
+     - 4.54
+     - ff_hot, 125 °C
+     - 40
+   * - oneslope, conversion
+     - 7
+     - 18.7
+     - 3.09
+     - ff_hot, 125 °C
+     - 35
+   * - oneslope, window_vref
+     - 16
+     - 10.8
+     - 0.73
+     - tt, sample 3
+     - 8
+   * - oneslope, agreement
+     - 3
+     - 9.2
+     - 3.59
+     - ff_hot
+     - 35
+   * - oneslope, window_tb
+     - 12
+     - 6.3
+     - 0.60
+     - ff_hot, 125 °C, 1.62 V
+     - 8
+   * - oneslope, current
+     - 1
+     - 5.7
+     - 5.75
+     - tt
+     - 50
+   * - oneslope, flow
+     - 1
+     - 2.4
+     - 2.41
+     - one run
+     - 25
+   * - oneslope, ripple
+     - 1
+     - 2.4
+     - 2.36
+     - tt
+     - 20
+   * - oneslope, rail_loop, bias_startup, window_loop
+     - 18
+     - 0.9
+     - 0.08
+     - ff_hot, -40 °C (rail_loop)
+     - 3
+   * - oneslope, logic
+     - 1
+     - 0.01
+     - 0.01
+     - one run
+     - 2
+   * - window_cmp, cmp_tb
+     - 3
+     - 5.0
+     - 1.75
+     - ss_cold
+     - 12
+   * - window_osc_core, window_loop
+     - 6
+     - 0.2
+     - 0.05
+     - ff_hot, 125 °C
+     - 1
+
+Earlier records
+===============
+
+A clean-clone run of commit "Record the latest clean-clone times and the unfinished 128-period conversions", with nothing else running, took 41.2 minutes and 224 CPU-minutes and printed the same verdicts as the first record below; its per-bench times were not taken.
+
 The times below are from ``bash .ci/run`` with an empty HOME on a clean clone of commit "Record the second and third attempts on the model rows, add the trim term check and the circuit fault that bends the ratio's curve, and set up the 128-period conversions", on 8 cores, with each sign-off at ``-j 8``. One other single-threaded simulation ran beside it for the whole run (the 128-period conversion at tt of ``runs/conversions.rst``), so one core of the eight was taken. The whole run took 41.2 minutes of wall time and 214 CPU-minutes (user and system time of ``/usr/bin/time``), within the 260 CPU-minutes but 1.2 minutes past the 40 minutes of wall time and 11 past the 30 aimed at. Its last lines were SIGNOFF OPEN for oneslope, with only the items of ``signoff/pending`` open (the inaccuracy and resolution rows), and SIGNOFF PASS for window_cmp and window_osc_core. The faults check planted three faults in oneslope and one in window_osc_core, and each was caught.
 
 The oneslope specification check took 27.9 minutes of wall time and its faults check 9.5 minutes. Most of the latter is the trim term check of the fault that bends the ratio's curve, which runs the model bench at tt on the nominal die once on a clean copy and once on the faulty one, one after the other (about 4 to 5 minutes each). That check is the first place to cut: it needs only the ring and window runs at the six temperatures, not the noise and sensitivity runs of the nominal die, which would save about a third of it. A clean-clone run of the same commit just before, with three such conversions beside it on three cores, took 55.0 minutes and 256 CPU-minutes and printed the same verdicts.
@@ -98,9 +197,6 @@ Each run's time is taken from its run folder, from the first file written to the
      - 0.08
      - tt, -40 °C
      - 1
-
-Earlier records
-===============
 
 The times below are from ``bash .ci/run`` with an empty HOME on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages", on 8 cores, with each sign-off at ``-j 8`` and nothing else running. The whole run took 34.8 minutes of wall time and 236 CPU-minutes (user and system time of ``/usr/bin/time``). The budget with the model, agreement, flow and faults is 40 minutes and 260 CPU-minutes, with 30 minutes of wall time as the aim, which this run misses by 4.8 minutes. Its last lines were SIGNOFF OPEN for oneslope, with only the items of ``signoff/pending`` open (the inaccuracy and resolution rows), and SIGNOFF PASS for window_cmp and window_osc_core. The faults check planted two faults in oneslope and one in window_osc_core, and each was caught.
 
