@@ -298,6 +298,24 @@ def window_run(folder, temp, supply, vref, expected, tag=""):
                     ["ibias_ring", "ibias_rail"], ["ramp_us", "window_ua"], stop, "source")
 
 
+def ring_noise_run(folder, temp, supply, vref):
+    """The bias copy's noise run, held to an operating point that the core can reach.
+
+    The bias core's resistor carries a positive delta-Vbe of some tens of
+    millivolts. Gmin stepping found a point with that node below ground and
+    some 15 uA in the copy at ff_hot and 85 C (doc/failures.rst, 8.4); such
+    a run is repeated with source stepping, which found the core's own point.
+    """
+    parks = ["ibias_rail", "ibias_ota", "ibias_cmp_a", "ibias_cmp_b"]
+    figures = ["bias_na", "rb_mv"]
+    for stepping in ("gmin", "source"):
+        run, (bias_na, rb_mv) = stepped(folder, "ring_noise", RING_NOISE, temp, supply, vref, parks, figures,
+                                        stepping=stepping)
+        if 0.0 < rb_mv < supply * 1e3:
+            return run, (bias_na, rb_mv)
+    raise ModelBenchError(f"ring_noise: the bias core's resistor node is at {rb_mv:.1f} mV with either stepping")
+
+
 def read_spectrum(path):
     try:
         rows = np.loadtxt(path)
@@ -404,8 +422,7 @@ def main():
     print(f"inaccuracy_c = {np.max(np.abs(error)):.4f}")
 
     # Noise at the corner's temperature
-    run, (bias_na, rb_mv) = stepped(folder, "ring_noise", RING_NOISE, corner_temp, supply, vref,
-                                    ["ibias_rail", "ibias_ota", "ibias_cmp_a", "ibias_cmp_b"], ["bias_na", "rb_mv"])
+    run, (bias_na, rb_mv) = ring_noise_run(folder, corner_temp, supply, vref)
     freq, bias_density = read_spectrum(run / "ring_noise.txt")
     run, (rail_mv,) = stepped(folder, "rail_noise", RAIL_NOISE, corner_temp, supply, vref,
                               ["ibias_ota", "ibias_cmp_a", "ibias_cmp_b"], ["rail_mv"])

@@ -196,5 +196,5 @@ The figures in each section come from the testbench of that block, run through `
    Two sign-offs whose model decks differed only in line order moved single mismatch samples of the inaccuracy figure by up to 0.3 °C, because the model's runs use ngspice's default tolerance. The datasheet states this precision. A tighter tolerance was not taken, because the model bench already costs twice its planned CPU time.
 
 
-8.4 A false operating point of the bias-copy noise deck (open)
-   In ring-only sweeps on the committed circuits at ff_hot, the operating point of the model's bias-copy noise deck (``RING_NOISE`` in benches/model.py) at 85 °C converged, for mismatch samples 1 and 5, to a solution with the bias core's resistor node at -0.83 V and 14.8 µA in the copy, which the circuit cannot reach from its supply; gmin stepping found it. The model bench runs that deck only at the corner's own temperature (125 °C at ff_hot, 25 °C at tt, -40 °C at ss_cold), where it was not seen, so no printed figure came from it. No fix is made yet; the bench would have to hold the copy's current to its expected range and repeat a run outside it with source stepping.
+8.4 A false operating point of the bias-copy noise deck
+   In ring-only sweeps on the committed circuits at ff_hot, the operating point of the model's bias-copy noise deck (``RING_NOISE`` in benches/model.py) at 85 °C converged, for mismatch samples 1 and 5, to a solution with the bias core's resistor node at -0.83 V and 14.8 µA in the copy, which the circuit cannot reach from its supply; gmin stepping found it. The model bench runs that deck only at the corner's own temperature (125 °C at ff_hot, 25 °C at tt, -40 °C at ss_cold), where it was not seen, so no printed figure came from it. Fix: the bench holds the bias core's resistor node between ground and the supply, where its positive delta-Vbe lies, and repeats a run outside that range with source stepping (``ring_noise_run`` in benches/model.py). Rerun on the run folders of the clean-clone sign-off of ``runs/cpu.rst`` (ff_hot samples 1 and 5, 85 °C, with the sign-off's ngspice settings), gmin stepping gave -828 and -827 mV at the node and 14.9 and 14.6 µA in the copy, and the repeated runs 79.4 and 77.6 mV and 159 and 149 nA. The model bench at tt printed the same figures as before the fix.
