@@ -10,7 +10,7 @@ and the run's own CPU time is printed beside them.
 
 import argparse
 import os
-import re
+import resource
 import sys
 from pathlib import Path
 
@@ -22,8 +22,15 @@ import scaled  # noqa: E402
 # sel picks M = 2 << (2 sel) in the logic.
 SELECT = {8: (0, 1), 32: (1, 0), 128: (1, 1)}
 
-# ngspice's own time for the transient
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+def child_cpu_s():
+    """User and system time of this process's finished children, in seconds.
+
+    The log of a .control run holds no analysis time, so the run's CPU time
+    is taken from the operating system.
+    """
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def changes(periods):
@@ -54,13 +61,12 @@ def main():
     deck.write_text(text)
 
     netlist, header, defined = scaled.scaled_netlist(folder)
+    before = child_cpu_s()
     run, figures = scaled.simulate(deck, folder, netlist, header, defined)
+    cpu_min = (child_cpu_s() - before) / 60
     for name, value in figures:
         print(f"{name} = {value}")
-    analysis = ANALYSIS.search((run / "run.log").read_text())
-    if not analysis:
-        raise scaled.BenchError(f"no analysis time in {run / 'run.log'}")
-    print(f"analysis_min = {float(analysis.group(1)) / 60:.2f}")
+    print(f"cpu_min = {cpu_min:.2f}")
     sys.stdout.write(scaled.post_step(ROOT / "benches/conversion_post.py", run))
 
 

@@ -198,3 +198,10 @@ The figures in each section come from the testbench of that block, run through `
 
 8.4 A false operating point of the bias-copy noise deck
    In ring-only sweeps on the committed circuits at ff_hot, the operating point of the model's bias-copy noise deck (``RING_NOISE`` in benches/model.py) at 85 °C converged, for mismatch samples 1 and 5, to a solution with the bias core's resistor node at -0.83 V and 14.8 µA in the copy, which the circuit cannot reach from its supply; gmin stepping found it. The model bench runs that deck only at the corner's own temperature (125 °C at ff_hot, 25 °C at tt, -40 °C at ss_cold), where it was not seen, so no printed figure came from it. Fix: the bench holds the bias core's resistor node between ground and the supply, where its positive delta-Vbe lies, and repeats a run outside that range with source stepping (``ring_noise_run`` in benches/model.py). Rerun on the run folders of the clean-clone sign-off of ``runs/cpu.rst`` (ff_hot samples 1 and 5, 85 °C, with the sign-off's ngspice settings), gmin stepping gave -828 and -827 mV at the node and 14.9 and 14.6 µA in the copy, and the repeated runs 79.4 and 77.6 mV and 159 and 149 nA. The model bench at tt printed the same figures as before the fix.
+
+
+9. Recorded runs
+================
+
+9.1 The CPU time of a conversion ended by its stop condition
+   The 128-period conversions at tt, ss_cold and ff_hot simulated to ``done``, but the bench command failed after each, because ``benches/steps.py`` read the CPU time from a "Total analysis time" line that the run's log does not hold: a transient that its ``stop when`` condition ends reports "tran simulation interrupted", and a short test deck whose transient in a ``.control`` section ran to its stop time printed no such line either. The line had been added for these runs, and they were its first whole runs. Fix: ``steps.py`` takes the user and system time of its ngspice child from the operating system. The figures of the three runs were taken by running the post step on their finished run folders (runs/conversions.rst).

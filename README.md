@@ -109,4 +109,4 @@ The drawn blocks are shown below. Each is signed off in its own configuration (s
 
 ![comparator](doc/window_cmp.png)
 
-The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. `signoff/pending` lists what is not met or not built: the inaccuracy and resolution rows, which are missed after three attempts each (runs/attempts.rst), and the recorded 128-period conversions, which take 3 CPU-hours or more each and are not finished (runs/conversions.rst). The transistor steps of finding R1 are in runs/steps.rst and the conversions with VREF at 0 V in runs/vref_zero.rst. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
+The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. `signoff/pending` lists what is not met or not built: the inaccuracy and resolution rows, which are missed after three attempts each (runs/attempts.rst). The 128-period transistor conversions at tt, ss_cold and ff_hot, 1.4 to 2.0 CPU-hours each, are recorded in runs/conversions.rst. The transistor steps of finding R1 are in runs/steps.rst and the conversions with VREF at 0 V in runs/vref_zero.rst. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
