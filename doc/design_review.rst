@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - res_xhigh_po has no temperature coefficient in ngspice, so bias points at the range ends are off by 10 to 20 mV.
      - serious
      - Command benches that feed the model scale each resistor length by R(T)/R(25 °C).
-     - Not built yet (pending item ``resistor_tc``).
+     - ``tests/test_tempco.py`` in ``make test``: the kit holds the body flat in ngspice, a scaled resistor follows the coefficient over temperature, and schematic, extracted and sign-off netlists are scaled. Every command bench of the sign-off that simulates the analog blocks scales its netlist (``oneslope/tempco.py``, through ``benches/scaled.py`` or its own script); what the restored coefficient moved is in runs/tempco.rst.
    * - R11
      - About 65 flip-flops on the ring clock take four times the logic's share, and a 1.25 MHz ring is 5/4 of the 1 MHz ripple.
      - minor

@@ -11,6 +11,8 @@ The oneslope specification check took 14.4 minutes of wall time and its faults c
 
 Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one single-threaded run on a loaded machine. Every bench's ``minutes`` is at least three times its slowest run here and in the record before.
 
+A later clean-clone run of commit "Record the 128-period conversions at tt, ss_cold and ff_hot, and take a conversion's CPU time from the operating system", which changed the bias-copy noise run of the model bench and the recorded conversions' script, took 17.1 minutes and 116 CPU-minutes with nothing else running, and printed the same verdicts with the faults check at 65 s; its per-bench times were not taken.
+
 .. list-table::
    :header-rows: 1
 
