@@ -356,14 +356,22 @@ def block_pair(folder, temp, supply, vref):
     return ring_ns * 1e-9, ramp_us * 1e-6
 
 
+def printed_curve(ring, ramp):
+    """The ratio's curve from the ring periods and ramps by temperature, each printed."""
+    temps = sorted(ring)
+    for temp in temps:
+        print(f"ring_ns_{label(temp)} = {ring[temp] * 1e9:.3f}")
+        print(f"ramp_us_{label(temp)} = {ramp[temp] * 1e6:.4f}")
+        print(f"ratio_{label(temp)} = {ramp[temp] / ring[temp]:.5f}")
+    return model.ratio_curve(np.array(temps), [ring[temp] for temp in temps], [ramp[temp] for temp in temps])
+
+
 def curve_sweep(folder, supply, vref):
     """The ratio's curve alone, one worker a temperature, and its fitted term."""
     with ThreadPoolExecutor(max_workers=min(len(TEMPS), os.cpu_count() or 1)) as pool:
-        pairs = list(pool.map(lambda temp: block_pair(folder, temp, supply, vref), TEMPS))
-    for temp, (ring, ramp) in zip(TEMPS, pairs):
-        print(f"ring_ns_{label(temp)} = {ring * 1e9:.3f}")
-        print(f"ramp_us_{label(temp)} = {ramp * 1e6:.4f}")
-    curve = model.ratio_curve(np.array(TEMPS), [ring for ring, _ in pairs], [ramp for _, ramp in pairs])
+        pairs = dict(zip(TEMPS, pool.map(lambda temp: block_pair(folder, temp, supply, vref), TEMPS)))
+    curve = printed_curve({temp: pair[0] for temp, pair in pairs.items()},
+                          {temp: pair[1] for temp, pair in pairs.items()})
     print(f"curvature_fit = {model.curvature_of(curve):.6e}")
 
 
@@ -405,12 +413,7 @@ def main():
         ramp_us, window_current[temp] = window_run(folder, temp, supply, vref, ramp_guess)
         ring[temp], ramp[temp] = ring_ns * 1e-9, ramp_us * 1e-6
         ring_guess, ramp_guess = ring[temp], ramp[temp]
-        print(f"ring_ns_{label(temp)} = {ring_ns:.3f}")
-        print(f"ramp_us_{label(temp)} = {ramp_us:.4f}")
-        print(f"ratio_{label(temp)} = {ramp[temp] / ring[temp]:.5f}")
-
-    temps = np.array(sorted(ring))
-    curve = model.ratio_curve(temps, [ring[temp] for temp in temps], [ramp[temp] for temp in temps])
+    curve = printed_curve(ring, ramp)
 
     # The ratio's slope converts ratio changes to degrees at this corner.
     print(f"slope_per_k = {model.slope(curve, corner_temp):.5f}")

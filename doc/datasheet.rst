@@ -248,7 +248,7 @@ A die is converted at 25 and 85 °C at M = 128. With x = (code − 2)/128 read a
 
     T = T_lin + k (T_lin − 25)(T_lin − 85),  k = 7.264e-4 /K
 
-where k is the same for every die. It is the term that gives the tt nominal die the smallest largest error, printed by ``make curvature`` (7.264e-4 /K); ``make curvature-check`` fails when the circuit's own term moves more than 5 % from it, and read 7.271e-4 /K (``make curvature-check`` on the commit that added it, and again with its runs one worker a temperature). At tt the error after trim is 1.45 °C on the nominal die and 1.18 to 1.77 °C on the five samples. The model's runs use the default tolerance of ngspice, and two sign-offs of the same design whose decks differed only in line order moved single samples by up to 0.3 °C, which is the model's precision for this figure.
+where k is the same for every die. It is the term that gives the tt nominal die the smallest largest error, printed by ``make curvature`` (7.264e-4 /K); ``make curvature-check`` fails when the circuit's own term moves more than 5 % from it, and read 7.271e-4 /K (``make curvature-check`` on the commit that added it, and again on commit "Run the trim term check's ring and window runs one worker a temperature, without the noise and sensitivity runs"). At tt the error after trim is 1.45 °C on the nominal die and 1.18 to 1.77 °C on the five samples. The model's runs use the default tolerance of ngspice, and two sign-offs of the same design whose decks differed only in line order moved single samples by up to 0.3 °C, which is the model's precision for this figure.
 
 7. Current, time and energy
 ===========================
