@@ -8,9 +8,31 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic layout extract pictures plots convert curvature curvature-check vref-zero steps conversions crossings test pytest logic-test signoff pending clean
+.PHONY: all kit FORCE venv logic layout extract pictures plots convert curvature curvature-check vref-zero steps conversions crossings test pytest logic-test signoff pending clean
 
 all: test
+
+# -----------------------------------------------------------------------------
+# Kit
+# -----------------------------------------------------------------------------
+# Every script and deck reaches the kit through PDK_ROOT alone. The plain
+# decks in benches/ include build/kit.spice, written here, when they run on
+# their own; the sign-off runs replace it with their corner's header.
+
+KIT := $(PDK_ROOT)/sky130A
+
+kit: build/kit.spice
+
+build/kit.spice: FORCE
+	@[ -n "$(PDK_ROOT)" ] || { echo "PDK_ROOT is not set; point it at the folder that holds sky130A"; exit 1; }
+	@[ -d "$(KIT)/libs.tech/combined" ] || { echo "PDK_ROOT is $(PDK_ROOT), which holds no sky130A kit"; exit 1; }
+	@mkdir -p build
+	@printf '%s\n' "* kit.spice: written by the Makefile from PDK_ROOT" \
+		".lib $(KIT)/libs.tech/combined/sky130.lib.spice tt" \
+		".include $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@.new
+	@cmp -s $@.new $@ && rm $@.new || mv $@.new $@
+
+FORCE:
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -29,7 +51,7 @@ venv: $(VENV)/.done
 # The compiled RTL runs in the whole-circuit benches through d_cosim, and the
 # gate-level netlist in the supply current bench.
 
-logic:
+logic: kit
 	$(MAKE) -C logic cosim netlist
 
 # -----------------------------------------------------------------------------
@@ -40,7 +62,7 @@ logic:
 
 DRAWN := window_osc_core window_cmp
 
-layout:
+layout: kit
 	$(PYTHON_EXE) layout/window_core.py build/layout
 
 extract: layout
@@ -59,7 +81,7 @@ plots: venv
 # One conversion at tt and 27 C
 # -----------------------------------------------------------------------------
 
-convert: venv logic
+convert: venv logic layout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/oneslope.toml conversion --corner tt --at temp=27
 
 # -----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * bias_startup: PTAT bias start-up from all nodes at ground
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit.spice
 .include ../circuits/ptat_bias.spice
 .param vdd=1.8 vref=0.5
 

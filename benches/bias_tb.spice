@@ -1,5 +1,5 @@
 * bias_tb: PTAT bias currents into pfet diode loads
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit.spice
 .include ../circuits/ptat_bias.spice
 .param vdd=1.8 vref=0.5
 

@@ -1,8 +1,7 @@
 * ==========================================================================
 * cmp_tb.spice              window comparator delay, thresholds and load
 * ==========================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit.spice
 .include ../circuits/ptat_bias.spice
 .include ../circuits/window_cmp.spice
 

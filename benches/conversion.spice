@@ -1,6 +1,5 @@
 * conversion: whole-circuit conversion at M = 2 from power-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit.spice
 .include ../circuits/ptat_bias.spice
 .include ../circuits/ring_rail.spice
 .include ../circuits/ring_osc.spice

@@ -28,7 +28,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import scaled  # noqa: E402
 
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BITS = [f"c{bit}" for bit in range(15, -1, -1)]
 CLOCK_NS = 1400.0
 
@@ -81,6 +80,13 @@ meas tran trip when v(cmp_a)={half} rise=1 td=$&release
 meas tran idd avg i(vanalog) from=$&release to=$&trip
 meas tran clk_first when v(clk)={half} rise=2 td=$&release
 meas tran clk_last when v(clk)={half} rise=22 td=$&release
+* ngspice can answer a td measure with a crossing before td
+if trip < release
+  echo "error: trip at $&trip s, before its release at $&release s"
+end
+if clk_first < release
+  echo "error: ring crossing at $&clk_first s, before its release at $&release s"
+end
 let idd_analog_ua = idd * 1e6
 let ring_period_ns = (clk_last - clk_first) / 20 * 1e9
 print idd_analog_ua
@@ -113,6 +119,9 @@ tran 20n 30u
 meas tran release when v(rst_a)={half} fall=1
 meas tran first when v(clk)={half} rise=1 td=$&release
 meas tran last when v(clk)={half} rise=11 td=$&release
+if first < release
+  echo "error: clock crossing at $&first s, before its release at $&release s"
+end
 meas tran idd_core avg i(vlogic) from=$&first to=$&last
 meas tran idd_clock avg i(vdd) from=$&first to=$&last
 let idd_logic_ua = -(idd_core + idd_clock) * 1e6
@@ -134,6 +143,9 @@ def start(folder, name, text):
 def finish(folder, name, process, *figures):
     output, _ = process.communicate()
     (folder / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise RuntimeError(f"{name}: {errors[0].strip()}, see {folder / (name + '.log')}")
     found = {}
     for line in output.splitlines():
         key, _, value = line.partition("=")
@@ -152,7 +164,7 @@ def main():
     netlist, _, _ = scaled.scaled_netlist(folder)
 
     values = dict(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
-                  kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
+                  kit=scaled.kit.cell_spice(), root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
                   half=vdd / 2, digital_bits=" ".join("d" + bit for bit in BITS),
                   analog_bits=" ".join(f"code_{bit}" for bit in range(16)))
     shutil.copy(ROOT / "build/logic/oneslope_ctrl.vvp", folder / "oneslope_ctrl.vvp")

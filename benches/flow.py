@@ -15,7 +15,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+sys.path.insert(0, str(ROOT))
+
+from oneslope import kit  # noqa: E402
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 DESIGN = "sky130hd/oneslope_ctrl/base"
 
@@ -42,7 +44,7 @@ def route_violations(work):
 
 
 def time_corner(work, corner):
-    env = dict(os.environ, FLOW_LIB=str(LIBRARY / CORNERS[corner]),
+    env = dict(os.environ, FLOW_LIB=str(kit.cell_liberty() / CORNERS[corner]),
                FLOW_RESULTS=str(work / "results" / DESIGN), FLOW_SDC=str(ROOT / "flow/constraint.sdc"))
     result = subprocess.run(["openroad", "-exit", "-no_init", str(ROOT / "flow/report.tcl")],
                             env=env, capture_output=True, text=True)
@@ -82,6 +84,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, FlowError, ValueError) as error:
+    except (KeyError, OSError, FlowError, ValueError, kit.KitError) as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

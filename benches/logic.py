@@ -15,7 +15,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_VERILOG = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+sys.path.insert(0, str(ROOT))
+
+from oneslope import kit  # noqa: E402
+
 RTL = ROOT / "logic/oneslope_ctrl.sv"
 GATES = ROOT / "build/logic/oneslope_ctrl_gl.v"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\d+)\s*$")
@@ -64,7 +67,7 @@ def main():
 
     rtl = simulate(folder, "reset_rtl", [RTL, ROOT / "benches/logic_reset_tb.sv"])
     gates = simulate(folder, "reset_gates",
-                     [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", GATES,
+                     [kit.cell_verilog() / "primitives.v", kit.cell_verilog() / "sky130_fd_sc_hd.v", GATES,
                       ROOT / "benches/logic_reset_tb.sv"],
                      defines=["GATE_LEVEL", "FUNCTIONAL", "UNIT_DELAY=#1"])
     unknown_rtl, idle_rtl = need(rtl, "reset_rtl", ["unknown_outputs", "not_idle"])
@@ -79,6 +82,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, LogicError) as error:
+    except (OSError, LogicError, kit.KitError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,20 +5,29 @@
 
 At each temperature the netlist's res_xhigh_po bodies are scaled to that
 temperature, and two short runs start from their operating point: the
-ring alone (bias, rail, ring and its load) for ten settled periods, and the
-window alone (bias, window block, both comparators and their loads) for
-one ramp of capacitor a. The nominal die also runs both at 25 C against
-supply and VREF. Three .noise runs at the model temperature nearest the
-corner's give the relative noise of the ring's bias current, of its rail
-and of the window current, to which the thermal noise of R_b and R_w is
-added by hand, because ngspice's res_xhigh_po body is silent. The noise
-figure is an estimate, because ngspice has no periodic noise analysis.
+ring alone (bias, rail, ring and its load) until its last 20 periods have
+settled, and the window alone (bias, window block, both comparators and
+their loads) for one ramp of capacitor a. Every period and ramp is taken
+from the waveform's crossings (oneslope/periods.py), never from a `meas`
+with a delay, which ngspice can answer with a crossing before the delay.
+The nominal die also runs both at 25 C against supply and VREF.
+
+The noise runs at the model temperature nearest the corner's hold the
+bias, the rail, the ring's own bias network and one ring stage, whose
+timing current is read through a held output node, once with the stage
+charging its node (pull-up half) and once discharging it (pull-down
+half). The rail's noise moves the ring through its measured rail
+sensitivity, and the window current's noise is read across R_w. The
+thermal noise of R_b and R_w is added by hand, because ngspice's
+res_xhigh_po body is silent. The noise figure is an estimate, because
+ngspice has no periodic noise analysis.
 
     model.py              prints inaccuracy_c, resolution_c and the figures beside them
 
 With ONESLOPE_MODEL_RUNS=curve in its environment, the bench makes the ring
 and window runs alone, one worker a temperature, and prints the
-curvature_fit that they give. These are the trim term check's runs
+curvature_fit that they give with the die's error at the fixed term and at
+its own term. These are the trim term check's runs
 (benches/curvature_check.py). They start each temperature from the slowest
 ring and longest ramp rather than from the temperature before, so they can
 run at once.
@@ -37,27 +46,46 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from oneslope import model, tempco  # noqa: E402
+from oneslope import kit, model, periods, tempco  # noqa: E402
 from oneslope.periods import WaveformError  # noqa: E402
 
 import scaled  # noqa: E402
 
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TEMPS = (-40.0, -5.0, 25.0, 55.0, 85.0, 125.0)
 SUPPLIES = (1.62, 1.98)
 REFERENCES = (0.45, 0.55)
 
-# The ring period is within 1e-3 of its final value 12 us after the kick at
-# every corner (supply bench: within 1e-4 by 19 us).
+# Each ring run reads its last 20 periods, which must have settled: the
+# means of their halves within 1e-4 and every period within 1 % of the mean.
+# A run that has not settled is repeated with twice the time.
 SETTLE = 12e-6
 RELEASE = 3e-6
+RING_PERIODS = 20
+RING_HALVES = 1e-4
+RING_SPREAD = 0.01
 
-# Each run stops a quarter past its expected end, taken from the run before
-# at the next temperature, and is repeated with twice the time if the ring
-# or ramp has not ended. The first guesses are the slowest ring, 4.5 us,
-# and the longest ramp, 88 us, both at ss_cold and -40 C.
+# A ring has settled, for the printed settling time, from the edge after
+# which every period lies within 1e-3 of the settled mean.
+SETTLED_WITHIN = 1e-3
+
+# Each run stops a quarter past its expected end and is repeated with twice
+# the time if the ring or ramp has not ended. The first guesses are the
+# slowest ring, 4.5 us, and the longest ramp, 88 us, both at ss_cold and
+# -40 C. A ring run with no period to start from is preceded by a short
+# coarse run that finds one.
 FIRST_RING = 4.5e-6
 FIRST_RAMP = 88e-6
+SCOUT_PERIODS = 3
+
+# Time step limits of the ring runs. Runs at 6 ns left the halves of 20
+# periods 1.2e-4 apart at tt and 55 C, where 4 ns kept them within 2e-5.
+FINE_STEP = "4n"
+COARSE_STEP = "20n"
+
+# Share of the ring period spent in pull-up and in pull-down ramps. Both
+# halves charge the same MIM node through equal copies of the bias current,
+# over about half the rail each.
+PULL_UP_SHARE = 0.5
 
 PARK = """
 xpark_{name} {node} {node} vdd_park vdd_park sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode in place of the absent block's input"""
@@ -108,18 +136,14 @@ RING = """* model: ring period
 .ic v(xring.n1)=0
 {homotopy}
 
+* The period is read on the first timing node, whose slow ramps interpolate
+* well between time points; the clock's edges fall between them.
+.option reltol=1e-4
 .control
 set num_threads=1
-save v(lclk) i(vsupply) i(vbias)
-tran 10n {stop}
-meas tran first when v(lclk)={half} rise=1 td={settle}
-meas tran last  when v(lclk)={half} rise=11 td={settle}
-meas tran i_ring avg i(vsupply) from=$&first to=$&last
-meas tran i_bias avg i(vbias) from=$&first to=$&last
-let ring_ns = (last - first) / 10 * 1e9
-let ring_ua = -i_ring * 1e6
-let bias_ua = -i_bias * 1e6
-print ring_ns ring_ua bias_ua
+save v(xring.n1) i(vsupply) i(vbias) v(rail)
+tran 10n {stop} 0 {tmax}
+wrdata ring.txt v(xring.n1) i(vsupply) i(vbias) v(rail)
 .endc
 .end
 """
@@ -130,41 +154,42 @@ WINDOW = """* model: window ramp
 
 {homotopy}
 
+.option reltol=1e-4
 .control
 set num_threads=1
 save v(trip_a) v(rst_a) i(vsupply)
 tran 20n {stop}
-meas tran release when v(rst_a)={half} fall=1
-meas tran trip    when v(trip_a)={half} rise=1 td=$&release
-meas tran i_window avg i(vsupply) from=$&release to=$&trip
-let ramp_us = (trip - release) * 1e6
-let window_ua = -i_window * 1e6
-print ramp_us window_ua
+wrdata window.txt v(trip_a) v(rst_a) i(vsupply)
 .endc
 .end
 """
 
-# The ring's bias current feeds a copy of the ring's input diode on a quiet
-# supply, so that the test current's input-referred noise is that of the
-# current alone. The rail's noise moves the ring through its rail
-# sensitivity and is taken from the rail and ring themselves.
-RING_NOISE = """* model: ring bias current noise
+# One ring stage on the ring's own bias network, with its input held at one
+# side and its output held at mid-rail, so that the timing current of one
+# half of the period flows through the sense source. Its noise is read as a
+# voltage of 1 V/A.
+STAGE_NOISE = """* model: ring stage current noise, {half_name} half
 {common}
-vsense ibias_ring copy_in 0
-itest  0 copy_in dc 0 ac 1
-xcopy  copy_in copy_in vdd_park vdd_park sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=3.18 ps=3.18  $ size of the ring's input diode
+xrail      vdd 0 vref ibias_rail rail ring_rail
+xring_bias rail 0 ibias_ring nbias ring_bias
+xstage     rail 0 ibias_ring nbias stage_in stage_out ring_stage
+vinput     stage_in {input_side} 0
+vhold      stage_out 0 dc {hold}
+hsense     sense 0 vhold 1
+cw_sense   sense 0 1f
 {parks}
-{homotopy}
+""" + NOISE_INPUT + """{homotopy}
 
 .control
 set num_threads=1
 op
-let bias_na = abs(i(vsense)) * 1e9
+let stage_na = abs(i(vhold)) * 1e9
 let rb_mv = v(xbias.src) * 1e3
-print bias_na rb_mv
-noise v(copy_in) itest dec 10 1 10meg
+print stage_na rb_mv
+noise v(sense) vnoise dec 10 1 10meg 1
 setplot noise1
-wrdata ring_noise.txt inoise_spectrum
+set wr_vecnames
+wrdata stage_noise.txt all
 .endc
 .end
 """
@@ -211,7 +236,7 @@ class ModelBenchError(RuntimeError):
 
 
 class ShortRun(ModelBenchError):
-    """A run that ended before its measures."""
+    """A run whose waveform ended before a whole ramp or a settled ring."""
 
 
 class SteppingRange(ModelBenchError):
@@ -229,29 +254,26 @@ class SteppingRange(ModelBenchError):
 STEPPING = {"gmin": "", "source": ".option gminsteps=0"}
 
 
-def deck(template, folder, temp, supply, vref, parks, stop=0.0, stepping="gmin"):
+def deck(template, folder, temp, supply, vref, parks, stop=0.0, stepping="gmin", **fields):
     common = COMMON.format(header=folder / f"header_{temp:+.0f}.spice", netlist=folder / f"cells_{temp:+.0f}.spice",
-                           kit=KIT_CELLS, root=ROOT, supply=supply, vref=vref)
+                           kit=kit.cell_spice(), root=ROOT, supply=supply, vref=vref)
     park_lines = "".join(PARK.format(name=node, node=node) for node in parks)
     return template.format(common=common, parks=park_lines, supply=supply, half=supply / 2,
-                           stop=f"{stop * 1e6:.2f}u", settle=SETTLE, release=RELEASE,
-                           release_end=RELEASE + 2e-9, homotopy=STEPPING[stepping],
+                           stop=f"{stop * 1e6:.2f}u", homotopy=STEPPING[stepping],
                            reset_a=f"pwl(0 {supply} {RELEASE} {supply} {RELEASE + 2e-9} 0)"
-                           if template is WINDOW else supply)
+                           if template is WINDOW else supply, **fields)
 
 
 def simulate(folder, name, text, figures):
     run = folder / name
     run.mkdir(exist_ok=True)
+    for old in run.glob("*.txt"):
+        old.unlink()
     (run / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    # A measure past the end of the run fails first, and the lines that
-    # use its value fail after it.
-    if errors and "out of interval" in errors[0]:
-        raise ShortRun(f"{name}: the run ended before its measures, see {run / 'run.log'}")
     if errors and "out of range for ^" in errors[0]:
         raise SteppingRange(f"{name}: {errors[0].strip()}, see {run / 'run.log'}")
     if result.returncode != 0 or errors:
@@ -267,53 +289,121 @@ def simulate(folder, name, text, figures):
     return run, [found[figure] for figure in figures]
 
 
-def adaptive(folder, name, template, temp, supply, vref, parks, figures, stop, stepping):
-    """A run that is repeated with twice the time while its measures fail."""
-    for _ in range(3):
-        try:
-            return stepped(folder, name, template, temp, supply, vref, parks, figures, stop, stepping)[1]
-        except ShortRun:
-            stop *= 2
-    raise ModelBenchError(f"{name}: no whole measure after three tries")
-
-
-def stepped(folder, name, template, temp, supply, vref, parks, figures, stop=0.0, stepping="gmin"):
+def stepped(folder, name, template, temp, supply, vref, parks, figures, stop=0.0, stepping="gmin", **fields):
     """A run that is repeated with the other stepping if its own one fails."""
     try:
-        return simulate(folder, name, deck(template, folder, temp, supply, vref, parks, stop, stepping), figures)
+        return simulate(folder, name, deck(template, folder, temp, supply, vref, parks, stop, stepping, **fields),
+                        figures)
     except SteppingRange:
         other = "source" if stepping == "gmin" else "gmin"
-        return simulate(folder, name, deck(template, folder, temp, supply, vref, parks, stop, other), figures)
+        return simulate(folder, name, deck(template, folder, temp, supply, vref, parks, stop, other, **fields),
+                        figures)
 
 
-def ring_run(folder, temp, supply, vref, expected, tag=""):
-    stop = SETTLE + 1.25 * 11 * expected
-    return adaptive(folder, f"ring_{temp:+.0f}{tag}", RING, temp, supply, vref,
-                    ["ibias_ota", "ibias_cmp_a", "ibias_cmp_b"], ["ring_ns", "ring_ua", "bias_ua"], stop, "gmin")
+def adaptive(name, stop, attempt):
+    """A run that is repeated with twice the time while its waveform falls short."""
+    for _ in range(3):
+        try:
+            return attempt(stop)
+        except ShortRun as error:
+            reason = error
+            stop *= 2
+    raise ModelBenchError(f"{name}: {reason}, after three tries")
+
+
+def settling_time(time, value, level, period):
+    """Time of the edge after which every period lies within SETTLED_WITHIN of `period`."""
+    edges = periods.crossings(time, value, level)
+    off = np.flatnonzero(np.abs(np.diff(edges) - period) > SETTLED_WITHIN * period)
+    return float(edges[off[-1] + 1] if off.size else edges[0])
+
+
+def ring_run(folder, temp, supply, vref, expected=None, tag=""):
+    """Settled ring period, supply and bias currents, rail and settling time."""
+    name = f"ring_{temp:+.0f}{tag}"
+    parks = ["ibias_ota", "ibias_cmp_a", "ibias_cmp_b"]
+
+    def node_wave(run):
+        waves = periods.read_wrdata(run / "ring.txt", names=["node", "supply", "bias", "rail"])
+        time, node = waves["node"]
+        late = node[time > time[-1] / 2]
+        return waves, time, node, (late.min() + late.max()) / 2
+
+    if expected is None:
+        run, _ = stepped(folder, name, RING, temp, supply, vref, parks, [],
+                         SETTLE + SCOUT_PERIODS * FIRST_RING, "gmin", tmax=COARSE_STEP)
+        _, time, node, level = node_wave(run)
+        edges = periods.crossings(time, node, level)
+        edges = edges[edges > SETTLE]
+        expected = float(np.mean(np.diff(edges))) if edges.size > 1 else FIRST_RING
+
+    def attempt(stop):
+        run, _ = stepped(folder, name, RING, temp, supply, vref, parks, [], stop, "gmin", tmax=FINE_STEP)
+        waves, time, node, level = node_wave(run)
+        try:
+            period, first, last = periods.settled_period(time, node, level, RING_PERIODS, RING_HALVES, RING_SPREAD)
+        except WaveformError as error:
+            raise ShortRun(f"{name}: {error}") from error
+        return (period, -periods.window_mean(*waves["supply"], first, last),
+                -periods.window_mean(*waves["bias"], first, last), periods.window_mean(*waves["rail"], first, last),
+                settling_time(time, node, level, period))
+
+    return adaptive(name, SETTLE + 1.25 * (RING_PERIODS + 2) * expected, attempt)
 
 
 def window_run(folder, temp, supply, vref, expected, tag=""):
-    stop = RELEASE + 1.25 * expected
-    return adaptive(folder, f"window_{temp:+.0f}{tag}", WINDOW, temp, supply, vref,
-                    ["ibias_ring", "ibias_rail"], ["ramp_us", "window_ua"], stop, "source")
+    """Ramp of capacitor a from its release to the comparator's trip, and the window's supply current."""
+    name = f"window_{temp:+.0f}{tag}"
+
+    def attempt(stop):
+        run, _ = stepped(folder, name, WINDOW, temp, supply, vref, ["ibias_ring", "ibias_rail"], [], stop, "source")
+        waves = periods.read_wrdata(run / "window.txt", names=["trip", "reset", "supply"])
+        releases = periods.crossings(*waves["reset"], supply / 2, "fall")
+        if releases.size != 1:
+            raise ModelBenchError(f"{name}: {releases.size} releases of capacitor a, not one")
+        trips = periods.crossings(*waves["trip"], supply / 2, "rise")
+        trips = trips[trips > releases[0]]
+        if not trips.size:
+            raise ShortRun(f"{name}: no trip after the release")
+        return trips[0] - releases[0], -periods.window_mean(*waves["supply"], releases[0], trips[0])
+
+    return adaptive(name, RELEASE + 1.25 * expected, attempt)
 
 
-def ring_noise_run(folder, temp, supply, vref):
-    """The bias copy's noise run, held to an operating point that the core can reach.
+def stage_noise_run(folder, temp, supply, vref, half):
+    """One ring stage's timing current and its noise, pull-up or pull-down half.
 
     The bias core's resistor carries a positive delta-Vbe of some tens of
-    millivolts. Gmin stepping found a point with that node below ground and
-    some 15 uA in the copy at ff_hot and 85 C (doc/failures.rst, 8.4); such
-    a run is repeated with source stepping, which found the core's own point.
+    millivolts. Gmin stepping found a point with that node below ground at
+    ff_hot and 85 C (doc/failures.rst, 8.4); such a run is repeated with
+    source stepping, which found the core's own point.
     """
-    parks = ["ibias_rail", "ibias_ota", "ibias_cmp_a", "ibias_cmp_b"]
-    figures = ["bias_na", "rb_mv"]
+    parks = ["ibias_ota", "ibias_cmp_a", "ibias_cmp_b"]
+    # The pull-up half charges the node with the stage input low, the
+    # pull-down half discharges it with the input on the rail.
+    fields = {"half_name": half, "input_side": "0" if half == "pull_up" else "rail", "hold": 0.6}
     for stepping in ("gmin", "source"):
-        run, (bias_na, rb_mv) = stepped(folder, "ring_noise", RING_NOISE, temp, supply, vref, parks, figures,
-                                        stepping=stepping)
+        run, (stage_na, rb_mv) = stepped(folder, f"noise_{half}", STAGE_NOISE, temp, supply, vref, parks,
+                                         ["stage_na", "rb_mv"], stepping=stepping, **fields)
         if 0.0 < rb_mv < supply * 1e3:
-            return run, (bias_na, rb_mv)
-    raise ModelBenchError(f"ring_noise: the bias core's resistor node is at {rb_mv:.1f} mV with either stepping")
+            return run, stage_na, rb_mv
+    raise ModelBenchError(f"noise_{half}: the bias core's resistor node is at {rb_mv:.1f} mV with either stepping")
+
+
+def stage_spectra(run):
+    """Frequencies, total density and each device's density of a stage noise run, in A per root hertz."""
+    waves = periods.read_wrdata(run / "stage_noise.txt")
+    if "onoise_spectrum" not in waves:
+        raise ModelBenchError(f"{run}: no onoise_spectrum in the stage noise file")
+    freq, total = waves["onoise_spectrum"]
+    devices = {}
+    for name, (_, density) in waves.items():
+        match = re.fullmatch(r"onoise\.m\.(.+)\.msky130_fd_pr__\w+", name)
+        if match:
+            devices[match.group(1)] = np.abs(density)
+    if not devices:
+        raise ModelBenchError(f"{run}: no device noise in the stage noise file")
+    return freq, np.abs(total), devices
 
 
 def read_spectrum(path):
@@ -351,28 +441,69 @@ def label(temp):
 
 def block_pair(folder, temp, supply, vref):
     """The ring and window runs at one temperature, from the first guesses."""
-    ring_ns = ring_run(folder, temp, supply, vref, FIRST_RING)[0]
-    ramp_us = window_run(folder, temp, supply, vref, FIRST_RAMP)[0]
-    return ring_ns * 1e-9, ramp_us * 1e-6
+    period, _, _, rail, settle = ring_run(folder, temp, supply, vref)
+    ramp, _ = window_run(folder, temp, supply, vref, FIRST_RAMP)
+    return period, ramp, rail, settle
 
 
-def printed_curve(ring, ramp):
-    """The ratio's curve from the ring periods and ramps by temperature, each printed."""
+def printed_curve(ring, ramp, rail, settle):
+    """The ratio's curve from the ring periods and ramps by temperature, each printed with the rail."""
     temps = sorted(ring)
     for temp in temps:
         print(f"ring_ns_{label(temp)} = {ring[temp] * 1e9:.3f}")
         print(f"ramp_us_{label(temp)} = {ramp[temp] * 1e6:.4f}")
         print(f"ratio_{label(temp)} = {ramp[temp] / ring[temp]:.5f}")
+        print(f"rail_mv_{label(temp)} = {rail[temp] * 1e3:.2f}")
+        print(f"ring_settle_us_{label(temp)} = {settle[temp] * 1e6:.2f}")
     return model.ratio_curve(np.array(temps), [ring[temp] for temp in temps], [ramp[temp] for temp in temps])
+
+
+def printed_errors(curve):
+    """The term that this die wants, and its errors at the fixed term and at that own term."""
+    own = model.curvature_of(curve)
+    print(f"curvature_fit = {own:.6e}")
+    print(f"error_fixed_term_c = {np.max(np.abs(model.trimmed_error(curve, 128))):.4f}")
+    print(f"error_own_term_c = {np.max(np.abs(model.trimmed_error(curve, 128, own))):.4f}")
 
 
 def curve_sweep(folder, supply, vref):
     """The ratio's curve alone, one worker a temperature, and its fitted term."""
     with ThreadPoolExecutor(max_workers=min(len(TEMPS), os.cpu_count() or 1)) as pool:
         pairs = dict(zip(TEMPS, pool.map(lambda temp: block_pair(folder, temp, supply, vref), TEMPS)))
-    curve = printed_curve({temp: pair[0] for temp, pair in pairs.items()},
-                          {temp: pair[1] for temp, pair in pairs.items()})
-    print(f"curvature_fit = {model.curvature_of(curve):.6e}")
+    curve = printed_curve(*({temp: pair[index] for temp, pair in pairs.items()} for index in range(4)))
+    printed_errors(curve)
+
+
+def ring_noise(folder, temp, supply, vref, ring_period):
+    """Relative density of the ring period's noise from its stage currents, with its sources.
+
+    Each half's timing current gives its share of the period through
+    PULL_UP_SHARE. The two halves are added as correlated, which holds for
+    the bias core and the ring's shared diodes and overstates the stage's
+    own devices.
+    """
+    share = {"pull_up": PULL_UP_SHARE, "pull_down": 1.0 - PULL_UP_SHARE}
+    total, sources, rb_mv, freq = 0.0, {}, None, None
+    for half, weight in share.items():
+        run, stage_na, rb_mv = stage_noise_run(folder, temp, supply, vref, half)
+        print(f"stage_{half}_na = {stage_na:.3f}")
+        half_freq, density, devices = stage_spectra(run)
+        if freq is None:
+            freq = half_freq
+        elif not np.array_equal(freq, half_freq):
+            raise ModelBenchError("the stage noise runs have different frequencies")
+        total = total + weight * density / (stage_na * 1e-9)
+        for device, part in devices.items():
+            sources[device] = sources.get(device, 0.0) + weight * part / (stage_na * 1e-9)
+
+    # largest sources at 10 Hz, as shares of the ring's noise power there
+    at = int(np.argmin(np.abs(freq - 10.0)))
+    power = {device: part[at] ** 2 for device, part in sources.items()}
+    whole = sum(power.values())
+    for device, part in sorted(power.items(), key=lambda item: -item[1])[:8]:
+        name = re.sub(r"\W", "_", device)
+        print(f"noise_share_{name} = {part / whole:.4f}")
+    return freq, total, rb_mv
 
 
 def main():
@@ -406,27 +537,26 @@ def main():
         return
 
     # Ring and window against temperature
-    ring, ramp, ring_current, bias_current, window_current = {}, {}, {}, {}, {}
-    ring_guess, ramp_guess = FIRST_RING, FIRST_RAMP
+    ring, ramp, rail, settle = {}, {}, {}, {}
+    ring_current, bias_current, window_current = {}, {}, {}
+    ring_guess, ramp_guess = None, FIRST_RAMP
     for temp in TEMPS:
-        ring_ns, ring_current[temp], bias_current[temp] = ring_run(folder, temp, supply, vref, ring_guess)
-        ramp_us, window_current[temp] = window_run(folder, temp, supply, vref, ramp_guess)
-        ring[temp], ramp[temp] = ring_ns * 1e-9, ramp_us * 1e-6
+        ring[temp], ring_current[temp], bias_current[temp], rail[temp], settle[temp] = ring_run(
+            folder, temp, supply, vref, ring_guess)
+        ramp[temp], window_current[temp] = window_run(folder, temp, supply, vref, ramp_guess)
         ring_guess, ramp_guess = ring[temp], ramp[temp]
-    curve = printed_curve(ring, ramp)
+    curve = printed_curve(ring, ramp, rail, settle)
 
     # The ratio's slope converts ratio changes to degrees at this corner.
     print(f"slope_per_k = {model.slope(curve, corner_temp):.5f}")
 
     # Inaccuracy after trim
-    error = model.trimmed_error(curve, periods=128)
-    print(f"curvature_fit = {model.curvature_of(curve):.6e}")
+    printed_errors(curve)
     print(f"error_untrimmed_curvature_c = {np.max(np.abs(model.trimmed_error(curve, 128, 0.0))):.4f}")
-    print(f"inaccuracy_c = {np.max(np.abs(error)):.4f}")
+    print(f"inaccuracy_c = {np.max(np.abs(model.trimmed_error(curve, 128))):.4f}")
 
     # Noise at the corner's temperature
-    run, (bias_na, rb_mv) = ring_noise_run(folder, corner_temp, supply, vref)
-    freq, bias_density = read_spectrum(run / "ring_noise.txt")
+    freq, ring_density, rb_mv = ring_noise(folder, corner_temp, supply, vref, ring[corner_temp])
     run, (rail_mv,) = stepped(folder, "rail_noise", RAIL_NOISE, corner_temp, supply, vref,
                               ["ibias_ota", "ibias_cmp_a", "ibias_cmp_b"], ["rail_mv"])
     rail_freq, rail_density = read_spectrum(run / "rail_noise.txt")
@@ -443,7 +573,7 @@ def main():
     rail_sensitivity = np.log(low / high) / (REFERENCES[1] - REFERENCES[0])
     print(f"ring_rail_sensitivity_per_v = {rail_sensitivity:.4f}")
 
-    ring_relative = np.hypot(bias_density / (bias_na * 1e-9), rail_sensitivity * rail_density)
+    ring_relative = np.hypot(ring_density, rail_sensitivity * rail_density)
     window_relative = window_density / (rw_mv * 1e-3)
     r_b = resistance("ptat_bias", "xrb", rs, corner_temp)
     r_w = resistance("window_osc_core", "xrw", rs, corner_temp)
@@ -465,12 +595,12 @@ def main():
     print(f"resolution_c = {model.resolution_c(curve, corner_temp, 128, relative):.5f}")
 
     # Conversion time and energy at the corner's temperature
-    current = bias_current[corner_temp] + ring_current[corner_temp] + window_current[corner_temp]
+    current = (bias_current[corner_temp] + ring_current[corner_temp] + window_current[corner_temp]) * 1e6
     print(f"analog_current_ua = {current:.3f}")
-    for periods in model.PERIODS:
-        time = model.conversion_time(ring[corner_temp], ramp[corner_temp], periods)
-        print(f"conversion_us_m{periods} = {time * 1e6:.2f}")
-        print(f"energy_nj_m{periods} = {time * current * 1e-6 * supply * 1e9:.3f}")
+    for count in model.PERIODS:
+        time = model.conversion_time(ring[corner_temp], ramp[corner_temp], count)
+        print(f"conversion_us_m{count} = {time * 1e6:.2f}")
+        print(f"energy_nj_m{count} = {time * current * 1e-6 * supply * 1e9:.3f}")
 
     # Supply and VREF at 25 C, nominal die only
     if nominal:
@@ -478,9 +608,8 @@ def main():
         for tag, point_supply, point_vref in (("_vdd_low", SUPPLIES[0], vref), ("_vdd_high", SUPPLIES[1], vref),
                                              ("_vref_low", supply, REFERENCES[0]),
                                              ("_vref_high", supply, REFERENCES[1])):
-            ring_ns = ring_run(folder, 25.0, point_supply, point_vref, ring[25.0], tag)[0]
-            ramp_us = window_run(folder, 25.0, point_supply, point_vref, ramp[25.0], tag)[0]
-            ratios[tag] = ramp_us * 1e3 / ring_ns
+            period = ring_run(folder, 25.0, point_supply, point_vref, ring[25.0], tag)[0]
+            ratios[tag] = window_run(folder, 25.0, point_supply, point_vref, ramp[25.0], tag)[0] / period
         vdd_c = model.sensitivity_c(curve, 25.0, ratios["_vdd_low"], ratios["_vdd_high"],
                                     SUPPLIES[1] - SUPPLIES[0])
         vref_c = model.sensitivity_c(curve, 25.0, ratios["_vref_low"], ratios["_vref_high"],
@@ -492,6 +621,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, ValueError, ModelBenchError, WaveformError, tempco.TempcoError) as error:
+    except (KeyError, OSError, ValueError, ModelBenchError, WaveformError, tempco.TempcoError,
+            kit.KitError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

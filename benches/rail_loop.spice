@@ -1,6 +1,5 @@
 * rail_loop: loop gain of the ring rail follower, loaded by the ring
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit.spice
 .include ../circuits/ptat_bias.spice
 .include ../circuits/ring_rail.spice
 .include ../circuits/ring_osc.spice

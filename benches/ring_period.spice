@@ -1,6 +1,5 @@
 * ring_period: settled ring period after power-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit.spice
 .include ../circuits/ptat_bias.spice
 .include ../circuits/ring_rail.spice
 .include ../circuits/ring_osc.spice
@@ -36,6 +35,10 @@ tran 20n 80u
 let half = v(vdd)[length(v(vdd)) - 1]/2
 meas tran first when v(clk_in)=$&half rise=1 td=25u
 meas tran last  when v(clk_in)=$&half rise=11 td=25u
+* ngspice can answer a td measure with a crossing before td
+if first < 25e-6
+  echo "error: first ring crossing at $&first s, before its td of 25 us"
+end
 let ring_period_us = (last - first)*1e5
 print ring_period_us
 .endc

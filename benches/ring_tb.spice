@@ -1,6 +1,5 @@
 * ring_tb: ring rail and ring oscillator, power-up, frequency, current and headroom
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit.spice
 .include ../circuits/ptat_bias.spice
 .include ../circuits/ring_rail.spice
 .include ../circuits/ring_osc.spice

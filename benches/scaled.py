@@ -21,7 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from oneslope import tempco  # noqa: E402
+from oneslope import kit, tempco  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -116,6 +116,10 @@ def compose(deck, netlist, header, defined):
             continue
         if keyword == ".include":
             target = (deck.parent / words[1]).resolve()
+            # The kit include that the Makefile writes holds the corner's
+            # .lib call, which the header replaces, and the kit cells.
+            if target == ROOT / "build" / "kit.spice":
+                target = kit.cell_spice()
             if target.parent == ROOT / "circuits" and target.stem in defined:
                 continue
             if target.parent == ROOT / "circuits" and cell_resistors([target.stem]):
@@ -175,6 +179,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, ValueError, BenchError, tempco.TempcoError) as error:
+    except (KeyError, OSError, ValueError, BenchError, tempco.TempcoError, kit.KitError) as error:
         print(f"scaled: {error}", file=sys.stderr)
         sys.exit(1)

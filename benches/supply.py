@@ -31,7 +31,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import scaled  # noqa: E402
 
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # The ring period settles within 1e-4 by 9 us at ff_hot and 125 C and by
 # 19 us at tt and -40 C after the kick, so the release is at 20 us. Started
 # this way, the ratio agrees within 1.4e-4 with a run powered up from ground
@@ -125,7 +124,7 @@ def main(mode):
         run = folder / name
         run.mkdir(exist_ok=True)
         deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
-                           kit=KIT_CELLS, root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
+                           kit=scaled.kit.cell_spice(), root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
                            release=RELEASE, release_end=RELEASE + 2e-9,
                            runs=RUN.format(name=name, supply=supply, ripple=ripple, stop=STOP,
                                            trip_level=0.9 * supply, armed=RELEASE + 1e-6))

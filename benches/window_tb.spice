@@ -1,8 +1,7 @@
 * ==========================================================================
 * window_tb.spice          window ramps, discharge and headroom
 * ==========================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit.spice
 .include ../circuits/ptat_bias.spice
 .include ../circuits/window_osc_core.spice
 .include ../circuits/window_osc.spice
@@ -151,6 +150,10 @@ foreach supply 1.62 1.80 1.98
   let half = $supply/2
   meas tran t_release when v(rst_a)=$&half fall=1
   meas tran t_trip    when v(rst_b)=$&half fall=1 td=$&t_release
+  * ngspice can answer a td measure with a crossing before td
+  if t_trip < t_release
+    echo "error: trip at $&t_trip s, before its release at $&t_release s"
+  end
   set ramp_$supply = "$&t_trip"
 
   * The ramp line from 5 to 35 us, extrapolated to VREF, leaves out the

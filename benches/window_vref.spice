@@ -1,8 +1,7 @@
 * ==========================================================================
 * window_vref.spice          window ramp against VREF
 * ==========================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit.spice
 .include ../circuits/ptat_bias.spice
 .include ../circuits/window_osc_core.spice
 .include ../circuits/window_osc.spice
@@ -66,6 +65,10 @@ let half = v(vdd)[0]/2
 foreach ramp 1 2 3
   meas tran t_release when v(rst_a)=$&half fall=$ramp
   meas tran t_trip    when v(trip_a)=$&half rise=1 td=$&t_release
+  * ngspice can answer a td measure with a crossing before td
+  if t_trip < t_release
+    echo "error: trip at $&t_trip s, before its release at $&t_release s"
+  end
   let t_settled = t_release - 1u
   meas tran rw_settled   find v(xwindow.rw_top) at=$&t_settled
   meas tran vref_settled find v(vref) at=$&t_settled

@@ -16,19 +16,25 @@ cw_bot bot  vss 1f
 .ends ring_stage
 
 * --------------------------------------------------------------------------
-* Ring oscillator
+* Ring bias network
 * --------------------------------------------------------------------------
-
-.subckt ring_osc vdd vss rail ibias clk
-
-* bias from the rail
 * The bias diode sits on the rail, not on vdd, so that no mirror of the
 * starving currents has a drain-source voltage that follows vdd.
+
+.subckt ring_bias rail vss ibias nbias
 xpdiode ibias ibias rail rail sky130_fd_pr__pfet_01v8_lvt w=1.2  l=4 ad=0.348  as=0.348  pd=3.18 ps=3.18  $ takes the PTAT sink
 xfeed   nbias ibias rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.35 copy, 34 nA
 xndiode nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches the stage sinks
 cw_ibias ibias vss 3f
 cw_nbias nbias vss 3f
+.ends ring_bias
+
+* --------------------------------------------------------------------------
+* Ring oscillator
+* --------------------------------------------------------------------------
+
+.subckt ring_osc vdd vss rail ibias clk
+xbias rail vss ibias nbias ring_bias
 
 * five starved stages
 xs1 rail vss ibias nbias n5 n1 ring_stage

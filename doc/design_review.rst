@@ -5,7 +5,7 @@ oneslope design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification added findings R12 to R14. A review of the first landed design added R15 to R20, and a second reading of the work that followed it added R21 to R25. Each finding below gives its failing case, its severity, the fix and the test or run that covers it. A run that is not built yet is stated as such, and its item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification added findings R12 to R14. A review of the first landed design added R15 to R20, a second reading of the work that followed it added R21 to R25, and a review of the ring's redesign added R26 to R31. Each finding below gives its failing case, its severity, the fix and the test or run that covers it. A run that is not built yet is stated as such, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +141,33 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious
      - Every slot is 110 µs, 1.3 times the longest ramp (84 µs at ss, -40 °C, res and cap high, with the coefficient and the extracted core), and the conversion ceiling is 330 µs.
      - ``window_vref`` and ``window_tb`` at ss_cold and -40 °C on the scaled netlist, and the crossing runs in ``runs/crossings.rst``.
+   * - R26
+     - With its own best term each nominal die of the first model sign-off still erred by 1.43 (tt), 3.61 (ss_cold) and 1.15 °C (ff_hot), and tt sample 5 read 1.64 °C from inside a ±1.8e-4 /K band of wanted terms, so a band on the wanted term alone does not hold the 2.0 °C row. Averaging 16 trim conversions only halves flicker noise.
+     - serious
+     - The inaccuracy budget is split into the wanted term within ±1.1e-4 /K, each die's own-term error within 0.5 °C, spline and tolerance 0.25 °C and trim noise 0.35 °C. Candidates are judged by each die's error at the fixed term.
+     - The model bench prints ``curvature_fit``, ``error_fixed_term_c`` and ``error_own_term_c`` for every die, in its curve runs too. ``runs/attempts.rst`` records them for each ring attempt at the three corners with five samples.
+   * - R27
+     - The rail bows 1.1 to 1.5 % below its chord at 55 °C, so a period proportional to it wants 3.6e-4 to 5.8e-4 /K by corner, a spread of 1.7e-4 /K before the ring adds anything.
+     - serious
+     - The rail is part of the redesign and its curvature spread gets its own share (±0.4e-4 /K).
+     - The model's ring runs print ``rail_mv`` at each model temperature. ``runs/attempts.rst`` records the rail's bow at every corner.
+   * - R28
+     - The noise runs held the bias and a typed-in copy of the ring's input diode, so the ring's own nfet diode, larger than the bias core's largest source at 10 Hz, was missing from the estimate.
+     - serious
+     - The noise runs hold the bias, the rail, the ring's own bias network and one ring stage, and read the stage's timing current in its pull-up and pull-down halves, each weighted by its share of the period.
+     - The model bench prints ``stage_pull_up_na``, ``stage_pull_down_na`` and the largest sources as ``noise_share_*``, which name the ring's diodes and feed.
+   * - R29
+     - The model's ring runs read ten periods after a fixed 12 µs and checked nothing. A trial ring read a 62 ns period, and another's charge per period jumped 2.5 % between temperatures.
+     - serious
+     - Each ring run reads its last 20 periods from the waveform and is repeated with twice the time unless the halves agree within 1e-4 and every period lies within 1 % of the mean. The runs use a 4 ns step limit and a relative tolerance of 1e-4, because at 6 ns or at the default tolerance the halves of a settled ring differed by more than 1e-4. Each ring run prints its settling time.
+     - ``tests/test_periods.py``: a ring whose period drifts by 1.5e-3 and a ring with one stray period fail, a settled ring gives its period.
+   * - R30
+     - The resolution row has no samples, so the ff_hot nominal die gates it, whose ratio slopes 0.118 a kelvin above 85 °C. A steeper ratio gains at most 1.1 times there.
+     - serious
+     - The bias noise itself is cut at the ff_hot nominal die.
+     - The model bench at ff_hot prints ``resolution_c``.
+   * - R31
+     - ``meas tran ... when ... td=`` returned a crossing before its delay in two of 24 ring runs, which read periods 3.6 and 7.3 % long and made the 22.05 °C of ff_hot sample 1.
+     - serious
+     - Every period and ramp of the model comes from the waveform's crossings through ``oneslope/periods.py``. The plain decks and the current bench that keep a ``td`` measure fail when its crossing lies before the delay. The recorded attempts' figures were recomputed.
+     - The tests of R29, the ring runs' printed settling, and ``runs/attempts.rst``.

@@ -6,16 +6,22 @@
     $PYTHON_EXE layout/window_core.py build/layout [CELL ...]
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
-LOGIC_GDS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from oneslope import kit  # noqa: E402
+
+try:
+    KIT = kit.root()
+except kit.KitError as error:
+    sys.exit(f"window_core: {error}")
+MAGICRC = f"{KIT}/libs.tech/magic/sky130A.magicrc"
+LOGIC_GDS = f"{KIT}/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 # -----------------------------------------------------------------------------
 # Layers and rules

@@ -5,6 +5,7 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := ../build/logic
+LIBERTY   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: test counting request cosim netlist
 
@@ -29,5 +30,8 @@ cosim: | $(BUILD)
 
 # Gate-level netlist for the supply current bench
 netlist: | $(BUILD)
-	yosys -q -l $(BUILD)/synth.log -s synth.ys
+	@[ -n "$(PDK_ROOT)" ] || { echo "PDK_ROOT is not set; point it at the folder that holds sky130A"; exit 1; }
+	@[ -f "$(LIBERTY)" ] || { echo "PDK_ROOT is $(PDK_ROOT), which holds no sky130A kit"; exit 1; }
+	sed 's|@LIBERTY@|$(LIBERTY)|g' synth.ys > $(BUILD)/synth.ys
+	yosys -q -l $(BUILD)/synth.log -s $(BUILD)/synth.ys
 	python3 gl_to_spice.py $(BUILD)/oneslope_ctrl_gl.v $(BUILD)/oneslope_ctrl_gl.spice

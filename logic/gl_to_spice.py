@@ -12,7 +12,11 @@ import re
 import sys
 from pathlib import Path
 
-KIT_SPICE = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from oneslope import kit  # noqa: E402
+
+
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
@@ -23,7 +27,7 @@ def node(name):
 
 def kit_pins():
     pins = {}
-    for line in KIT_SPICE.read_text().splitlines():
+    for line in kit.cell_spice().read_text().splitlines():
         fields = line.split()
         if len(fields) > 1 and fields[0].lower() == ".subckt":
             pins[fields[1]] = fields[2:]
@@ -95,4 +99,7 @@ def main(verilog, spice):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    try:
+        main(*sys.argv[1:])
+    except kit.KitError as error:
+        sys.exit(f"gl_to_spice: {error}")

@@ -145,3 +145,49 @@ def ring_window_ratio(ring_time, ring_value, ring_level, ramp_starts, ramp_stops
         raise WaveformError("fewer than two ring edges inside the ramps")
     ring_period = float(np.mean(np.diff(edges[inside])))
     return float(np.mean(lengths)) / ring_period
+
+
+# -----------------------------------------------------------------------------
+# Settled ring
+# -----------------------------------------------------------------------------
+
+class Unsettled(WaveformError):
+    """Ring periods that still drift or scatter."""
+
+
+def settled_period(time, value, level, count=20, halves=1e-4, spread=0.01):
+    """Mean of the last `count` periods, with the first and last edge used.
+
+    The means of the two halves must agree within `halves` and every period
+    must lie within `spread` of the mean, both relative, or Unsettled is
+    raised. Too few periods are a WaveformError of their own.
+    """
+    if count < 2 or count % 2:
+        raise ValueError(f"count must be an even number of at least 2, not {count}")
+    edges = crossings(time, value, level)
+    if edges.size < count + 1:
+        raise WaveformError(f"{max(edges.size - 1, 0)} periods where {count} were needed")
+    edges = edges[-(count + 1):]
+    last = np.diff(edges)
+    mean = float(np.mean(last))
+    drift = abs(np.mean(last[count // 2:]) - np.mean(last[:count // 2])) / mean
+    if drift > halves:
+        raise Unsettled(f"the halves of the last {count} periods differ by {drift:.2e}, more than {halves:g}")
+    scatter = float(np.max(np.abs(last - mean))) / mean
+    if scatter > spread:
+        raise Unsettled(f"a period lies {scatter:.2e} from the mean of the last {count}, more than {spread:g}")
+    return mean, float(edges[0]), float(edges[-1])
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over (start, stop), trapezoidal."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if stop <= start:
+        raise ValueError(f"interval ends at {stop} before it starts at {start}")
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError(f"interval ({start}, {stop}) reaches outside the waveform ({time[0]}, {time[-1]})")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2.0 / (stop - start))

@@ -122,3 +122,61 @@ def test_interval_outside_the_waveform():
     time, value = load("ring_700k.txt")["0"]
     with pytest.raises(WaveformError):
         periods.edges_between(time, value, LEVEL, 0.0, 30e-6)
+
+
+# -----------------------------------------------------------------------------
+# Settled ring
+# -----------------------------------------------------------------------------
+
+def ring_with_periods(periods_s, step=1e-9):
+    """Sine wave about LEVEL whose successive periods are the given ones."""
+    edges = np.concatenate(([0.0], np.cumsum(periods_s)))
+    time = np.arange(0.0, edges[-1], step)
+    index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(periods_s) - 1)
+    phase = index + (time - edges[index]) / np.asarray(periods_s)[index]
+    return time, LEVEL + 0.9 * np.sin(2 * np.pi * phase)
+
+
+def test_settled_ring_gives_its_period():
+    time, value = ring_with_periods(np.full(30, RING))
+    mean, first, last = periods.settled_period(time, value, LEVEL)
+    assert mean == pytest.approx(RING, rel=1e-5)
+    assert last - first == pytest.approx(20 * RING, rel=1e-5)
+
+
+def test_drifting_ring_fails():
+    # 1e-3 over the last 20 periods, ten times the allowed step between halves
+    drifting = RING * (1 + np.linspace(0, 1.5e-3, 30))
+    time, value = ring_with_periods(drifting)
+    with pytest.raises(periods.Unsettled, match="halves"):
+        periods.settled_period(time, value, LEVEL)
+
+
+def test_slower_drift_within_the_halves_passes():
+    drifting = RING * (1 + np.linspace(0, 1e-5, 30))
+    time, value = ring_with_periods(drifting)
+    assert periods.settled_period(time, value, LEVEL)[0] == pytest.approx(RING, rel=1e-4)
+
+
+@pytest.mark.parametrize("where", [12, 27])
+def test_one_stray_period_fails(where):
+    # a period 3 % long, with its neighbour 3 % short so the halves still agree
+    stray = np.full(30, RING)
+    stray[where] *= 1.03
+    stray[where + 1] *= 0.97
+    time, value = ring_with_periods(stray)
+    with pytest.raises(periods.Unsettled, match="from the mean"):
+        periods.settled_period(time, value, LEVEL)
+
+
+def test_too_few_periods_fail():
+    time, value = ring_with_periods(np.full(12, RING))
+    with pytest.raises(WaveformError, match="periods where 20"):
+        periods.settled_period(time, value, LEVEL)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0.0, 10.0, 101)
+    assert periods.window_mean(time, 2.0 * time, 2.05, 6.05) == pytest.approx(8.1, rel=1e-9)
+    with pytest.raises(WaveformError):
+        periods.window_mean(time, time, 5.0, 11.0)

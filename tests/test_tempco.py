@@ -9,12 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from oneslope import tempco
+from oneslope import kit, tempco
 from oneslope.tempco import TempcoError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
+# A test run without the kit fails here, at collection.
+KIT = kit.models()
 
 TYPICAL, HIGH, LOW = 2000.0, 2300.0, 1700.0
 UNIT = "xr a 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=71.7\n"
