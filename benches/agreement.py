@@ -49,9 +49,9 @@ def main():
     # The model decks read their header and netlist by temperature.
     (folder / f"header_{temp:+.0f}.spice").write_text(header_text)
     (folder / f"cells_{temp:+.0f}.spice").write_text(netlist.read_text())
-    ring_ns = blocks.ring_run(folder, temp, supply, vref, blocks.FIRST_RING)[0]
-    ramp_us = blocks.window_run(folder, temp, supply, vref, blocks.FIRST_RAMP)[0]
-    modelled = ramp_us * 1e3 / ring_ns
+    ring = blocks.ring_run(folder, temp, supply, vref)[0]
+    ramp = blocks.window_run(folder, temp, supply, vref, blocks.FIRST_RAMP)[0]
+    modelled = ramp / ring
 
     print(f"ratio_conversion = {converted:.5f}")
     print(f"ratio_model = {modelled:.5f}")
@@ -62,6 +62,6 @@ if __name__ == "__main__":
     try:
         main()
     except (KeyError, OSError, ValueError, AgreementError, blocks.ModelBenchError, scaled.BenchError,
-            tempco.TempcoError) as error:
+            tempco.TempcoError, blocks.kit.KitError, blocks.WaveformError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         sys.exit(1)
