@@ -141,9 +141,9 @@ RING = """* model: ring period
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(xring.n1) i(vsupply) i(vbias) v(rail)
+save v(xring.n1) i(vsupply) i(vbias) v(rail) v(xbias.src)
 tran 10n {stop} 0 {tmax}
-wrdata ring.txt v(xring.n1) i(vsupply) i(vbias) v(rail)
+wrdata ring.txt v(xring.n1) i(vsupply) i(vbias) v(rail) v(xbias.src)
 .endc
 .end
 """
@@ -157,9 +157,9 @@ WINDOW = """* model: window ramp
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(trip_a) v(rst_a) i(vsupply)
+save v(trip_a) v(rst_a) i(vsupply) v(xbias.src)
 tran 20n {stop}
-wrdata window.txt v(trip_a) v(rst_a) i(vsupply)
+wrdata window.txt v(trip_a) v(rst_a) i(vsupply) v(xbias.src)
 .endc
 .end
 """
@@ -300,6 +300,25 @@ def stepped(folder, name, template, temp, supply, vref, parks, figures, stop=0.0
                         figures)
 
 
+def core_run(folder, name, template, temp, supply, vref, parks, stop, stepping, file, names, **fields):
+    """A transient run whose bias core holds its own operating point, and its waveforms.
+
+    The bias core's resistor carries a positive delta-Vbe of some tens of
+    millivolts. Gmin stepping can land on a point with that node and the
+    mirror gate near -0.8 V and some 60 uA in the core (doc/failures.rst,
+    8.4 and 8.7), so a run whose node leaves the range from ground to the
+    supply is repeated with the other stepping.
+    """
+    for choice in (stepping, "source" if stepping == "gmin" else "gmin"):
+        run, _ = stepped(folder, name, template, temp, supply, vref, parks, [], stop, choice, **fields)
+        waves = periods.read_wrdata(run / file, names=names + ["core"])
+        core = waves["core"][1]
+        if 0.0 < core.min() and core.max() < supply:
+            return waves
+    raise ModelBenchError(f"{name}: the bias core's resistor node reaches {core.min() * 1e3:.1f} mV "
+                          f"with either stepping, see {run / 'run.log'}")
+
+
 def adaptive(name, stop, attempt):
     """A run that is repeated with twice the time while its waveform falls short."""
     for _ in range(3):
@@ -323,23 +342,21 @@ def ring_run(folder, temp, supply, vref, expected=None, tag=""):
     name = f"ring_{temp:+.0f}{tag}"
     parks = ["ibias_ota", "ibias_cmp_a", "ibias_cmp_b"]
 
-    def node_wave(run):
-        waves = periods.read_wrdata(run / "ring.txt", names=["node", "supply", "bias", "rail"])
+    def node_wave(stop, step):
+        waves = core_run(folder, name, RING, temp, supply, vref, parks, stop, "gmin", "ring.txt",
+                         ["node", "supply", "bias", "rail"], tmax=step)
         time, node = waves["node"]
         late = node[time > time[-1] / 2]
         return waves, time, node, (late.min() + late.max()) / 2
 
     if expected is None:
-        run, _ = stepped(folder, name, RING, temp, supply, vref, parks, [],
-                         SETTLE + SCOUT_PERIODS * FIRST_RING, "gmin", tmax=COARSE_STEP)
-        _, time, node, level = node_wave(run)
+        _, time, node, level = node_wave(SETTLE + SCOUT_PERIODS * FIRST_RING, COARSE_STEP)
         edges = periods.crossings(time, node, level)
         edges = edges[edges > SETTLE]
         expected = float(np.mean(np.diff(edges))) if edges.size > 1 else FIRST_RING
 
     def attempt(stop):
-        run, _ = stepped(folder, name, RING, temp, supply, vref, parks, [], stop, "gmin", tmax=FINE_STEP)
-        waves, time, node, level = node_wave(run)
+        waves, time, node, level = node_wave(stop, FINE_STEP)
         try:
             period, first, last = periods.settled_period(time, node, level, RING_PERIODS, RING_HALVES, RING_SPREAD)
         except WaveformError as error:
@@ -356,8 +373,8 @@ def window_run(folder, temp, supply, vref, expected, tag=""):
     name = f"window_{temp:+.0f}{tag}"
 
     def attempt(stop):
-        run, _ = stepped(folder, name, WINDOW, temp, supply, vref, ["ibias_ring", "ibias_rail"], [], stop, "source")
-        waves = periods.read_wrdata(run / "window.txt", names=["trip", "reset", "supply"])
+        waves = core_run(folder, name, WINDOW, temp, supply, vref, ["ibias_ring", "ibias_rail"], stop, "source",
+                         "window.txt", ["trip", "reset", "supply"])
         releases = periods.crossings(*waves["reset"], supply / 2, "fall")
         if releases.size != 1:
             raise ModelBenchError(f"{name}: {releases.size} releases of capacitor a, not one")

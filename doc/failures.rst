@@ -200,6 +200,15 @@ The figures in each section come from the testbench of that block, run through `
    In ring-only sweeps on the committed circuits at ff_hot, the operating point of the model's bias-copy noise deck (``RING_NOISE`` in benches/model.py) at 85 °C converged, for mismatch samples 1 and 5, to a solution with the bias core's resistor node at -0.83 V and 14.8 µA in the copy, which the circuit cannot reach from its supply; gmin stepping found it. The model bench runs that deck only at the corner's own temperature (125 °C at ff_hot, 25 °C at tt, -40 °C at ss_cold), where it was not seen, so no printed figure came from it. Fix: the bench holds the bias core's resistor node between ground and the supply, where its positive delta-Vbe lies, and repeats a run outside that range with source stepping (``ring_noise_run`` in benches/model.py). Rerun on the run folders of the clean-clone sign-off of ``runs/cpu.rst`` (ff_hot samples 1 and 5, 85 °C, with the sign-off's ngspice settings), gmin stepping gave -828 and -827 mV at the node and 14.9 and 14.6 µA in the copy, and the repeated runs 79.4 and 77.6 mV and 159 and 149 nA. The model bench at tt printed the same figures as before the fix.
 
 
+8.5 Ring periods from a delayed measure
+   The model's ring runs took their period from ``meas tran ... when v(lclk)=... rise=1 td=12u`` and the eleventh rise. ngspice returned a first crossing before the delay in two of 24 runs (11.78 µs for ff_hot sample 1 at 125 °C and 11.17 µs for the ff_hot nominal die at -10 °C), so those periods read 3.6 and 7.3 % long, and the first of them made the 22.1 °C of the inaccuracy row. Fix: every period and ramp of the model is taken from the waveform's crossings by ``oneslope/periods.py``. The plain decks and the current bench that keep a delayed measure print an error, which fails their bench, when its crossing lies before the delay.
+
+8.6 Clock edges between time points
+   With the waveform read directly, the periods of the buffered clock ``lclk`` at tt and 55 °C scattered by up to 10 ns from one period to the next: at the ring runs' 10 ns time step ngspice stepped over each clock edge in a single step, so an interpolated crossing could lie anywhere in it. Read on the first timing node, whose ramps are slow, the scatter fell to 2.5 ns, still 0.2 % of the period, and the halves of 20 periods differed by 6e-4. At the default relative tolerance the period itself moved by 7e-4 between step limits of 2 and 1 ns. Fix: the ring runs read the first timing node, with a relative tolerance of 1e-4 and a step limit of 4 ns, where the halves agreed within 4e-5 and the period within 1e-5 of a 1 ns run. The old reading also moved the typical die's inaccuracy, from 1.45 to 1.85 °C, because its ratio at 55 °C had read 0.09 % low.
+
+8.7 A false operating point in the ring and window runs
+   The false point of 8.4 is not limited to the noise deck. In a copy of the model's ring deck on the committed circuits at ff and 35 °C, and in plain operating points at several other temperatures, gmin stepping landed on a point with the bias core's resistor node and mirror gate near -0.8 V and about 60 µA in the core. With a bias core of wider pair units it gave a 74 ns ring period at ff_hot and -5 °C, and the 62 ns period of tt sample 1 in the third inaccuracy attempt (runs/attempts.rst) looks like the same point; that run was not repeated. Fix: every ring and window run of the model saves the core's resistor node and is repeated with the other stepping when the node leaves the range from ground to the supply, and fails when both steppings leave it.
+
 9. Recorded runs
 ================
 
