@@ -78,9 +78,11 @@ FIRST_RAMP = 88e-6
 SCOUT_PERIODS = 3
 
 # Time step limits of the ring runs. Runs at 6 ns left the halves of 20
-# periods 1.2e-4 apart at tt and 55 C, where 4 ns kept them within 2e-5.
-FINE_STEP = "4n"
-COARSE_STEP = "20n"
+# periods 1.2e-4 apart at tt and 55 C, where 4 ns kept them within 4e-5. A
+# ring whose halves still differ is run again for longer at half the step,
+# because its periods can scatter with the step as well as drift.
+FINE_STEPS = (4e-9, 2e-9, 1e-9)
+COARSE_STEP = 20e-9
 
 # Share of the ring period spent in pull-up and in pull-down ramps. Both
 # halves charge the same MIM node through equal copies of the bias current,
@@ -319,14 +321,14 @@ def core_run(folder, name, template, temp, supply, vref, parks, stop, stepping, 
                           f"with either stepping, see {run / 'run.log'}")
 
 
-def adaptive(name, stop, attempt):
-    """A run that is repeated with twice the time while its waveform falls short."""
-    for _ in range(3):
+def adaptive(name, stop, attempt, growth=2.0):
+    """A run that is repeated with more time while its waveform falls short, three tries in all."""
+    for trial in range(3):
         try:
-            return attempt(stop)
+            return attempt(stop, trial)
         except ShortRun as error:
             reason = error
-            stop *= 2
+            stop *= growth
     raise ModelBenchError(f"{name}: {reason}, after three tries")
 
 
@@ -355,8 +357,8 @@ def ring_run(folder, temp, supply, vref, expected=None, tag=""):
         edges = edges[edges > SETTLE]
         expected = float(np.mean(np.diff(edges))) if edges.size > 1 else FIRST_RING
 
-    def attempt(stop):
-        waves, time, node, level = node_wave(stop, FINE_STEP)
+    def attempt(stop, trial):
+        waves, time, node, level = node_wave(stop, FINE_STEPS[trial])
         try:
             period, first, last = periods.settled_period(time, node, level, RING_PERIODS, RING_HALVES, RING_SPREAD)
         except WaveformError as error:
@@ -365,14 +367,14 @@ def ring_run(folder, temp, supply, vref, expected=None, tag=""):
                 -periods.window_mean(*waves["bias"], first, last), periods.window_mean(*waves["rail"], first, last),
                 settling_time(time, node, level, period))
 
-    return adaptive(name, SETTLE + 1.25 * (RING_PERIODS + 2) * expected, attempt)
+    return adaptive(name, SETTLE + 1.25 * (RING_PERIODS + 2) * expected, attempt, growth=1.5)
 
 
 def window_run(folder, temp, supply, vref, expected, tag=""):
     """Ramp of capacitor a from its release to the comparator's trip, and the window's supply current."""
     name = f"window_{temp:+.0f}{tag}"
 
-    def attempt(stop):
+    def attempt(stop, trial):
         waves = core_run(folder, name, WINDOW, temp, supply, vref, ["ibias_ring", "ibias_rail"], stop, "source",
                          "window.txt", ["trip", "reset", "supply"])
         releases = periods.crossings(*waves["reset"], supply / 2, "fall")

@@ -128,6 +128,19 @@ def curvature_of(curve):
     return float(result.x)
 
 
+def common_curvature(curves):
+    """One second-order term for several curves: the one whose largest error over them all is smallest."""
+    curves = list(curves)
+    if not curves:
+        raise ModelError("no curves to take a common term from")
+
+    def largest(curvature):
+        return max(np.max(np.abs(trimmed_error(curve, None, curvature))) for curve in curves)
+
+    result = minimize_scalar(largest, bounds=(-1e-2, 1e-2), method="bounded", options={"xatol": 1e-9})
+    return float(result.x)
+
+
 # -----------------------------------------------------------------------------
 # Quantization and noise
 # -----------------------------------------------------------------------------

@@ -64,6 +64,23 @@ def test_fixed_curvature_removes_most_of_the_residue():
     assert after < before / 10
 
 
+@pytest.mark.parametrize("order", [(1.0e-6, 3.0e-6), (3.0e-6, 1.0e-6)])
+def test_common_term_lies_between_the_curves_own_terms(order):
+    curves = [ptat_curve(3.0e-3, beta) for beta in order]
+    own = sorted(model.curvature_of(curve) for curve in curves)
+    common = model.common_curvature(curves)
+    assert own[0] < common < own[1]
+    errors = [np.max(np.abs(model.trimmed_error(curve, None, common))) for curve in curves]
+    assert errors[0] == pytest.approx(errors[1], rel=0.02)
+
+
+def test_common_term_of_one_curve_is_its_own():
+    curve = ptat_curve(3.0e-3, 2.0e-6)
+    assert model.common_curvature([curve]) == pytest.approx(model.curvature_of(curve), rel=1e-4)
+    with pytest.raises(model.ModelError):
+        model.common_curvature([])
+
+
 def test_error_sign_follows_the_curve():
     up = model.trimmed_error(ptat_curve(3.0e-3, 2.0e-6), curvature=0.0, grid=[-40.0])
     down = model.trimmed_error(ptat_curve(3.0e-3, -2.0e-6), curvature=0.0, grid=[-40.0])
