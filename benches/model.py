@@ -303,21 +303,23 @@ def stepped(folder, name, template, temp, supply, vref, parks, figures, stop=0.0
 
 
 def core_run(folder, name, template, temp, supply, vref, parks, stop, stepping, file, names, **fields):
-    """A transient run whose bias core holds its own operating point, and its waveforms.
+    """A transient run whose bias core and rail hold their own operating point, and its waveforms.
 
     The bias core's resistor carries a positive delta-Vbe of some tens of
     millivolts. Gmin stepping can land on a point with that node and the
-    mirror gate near -0.8 V and some 60 uA in the core (doc/failures.rst,
-    8.4 and 8.7), so a run whose node leaves the range from ground to the
-    supply is repeated with the other stepping.
+    mirror gate near -0.8 V and some 60 uA in the core, or with the ring's
+    rail below ground (doc/failures.rst, 8.4 and 8.7), so a run whose core
+    node or rail leaves the range from ground to the supply is repeated
+    with the other stepping.
     """
+    bounded = ["core"] + [wave for wave in names if wave == "rail"]
     for choice in (stepping, "source" if stepping == "gmin" else "gmin"):
         run, _ = stepped(folder, name, template, temp, supply, vref, parks, [], stop, choice, **fields)
         waves = periods.read_wrdata(run / file, names=names + ["core"])
-        core = waves["core"][1]
-        if 0.0 < core.min() and core.max() < supply:
+        outside = [wave for wave in bounded if not 0.0 < waves[wave][1].min() <= waves[wave][1].max() < supply]
+        if not outside:
             return waves
-    raise ModelBenchError(f"{name}: the bias core's resistor node reaches {core.min() * 1e3:.1f} mV "
+    raise ModelBenchError(f"{name}: the {' and '.join(outside)} node leaves the range from ground to the supply "
                           f"with either stepping, see {run / 'run.log'}")
 
 

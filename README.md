@@ -62,22 +62,24 @@ The blocks are in the following files.
 
 ## 3. Use
 
-Two commands do the whole set-up on a fresh machine.
+Two commands do the whole set-up on a fresh machine, with `PDK_ROOT` pointing at the folder that holds the sky130A kit.
 
 ```
 make convert    # one whole-circuit conversion at tt and 27 °C: code, ratio, conversion time
 make test       # pytest, the logic tests and the sign-off of every configuration
 ```
 
-`make convert` runs the conversion bench, whose figures include `code`, `ratio` (mean ramp over mean ring period, from the waveforms) and `conversion_us`. `make test` first draws the window core and the comparator (`make layout`, GDS in build/layout) and extracts them.
+`make convert` builds the Python environment, the control logic and the drawn window core, then runs the conversion bench, whose figures include `code`, `ratio` (mean ramp over mean ring period, from the waveforms) and `conversion_us`. `make test` also extracts the drawn blocks (`make extract`). CI runs the two in this order on a clean clone.
 
-ngspice holds the kit's res_xhigh_po flat over temperature. Every bench therefore runs through `benches/scaled.py` or its own script, which copy the sign-off netlist with each resistor body length scaled to the kit's coefficients at the run's corner and temperature (`oneslope/tempco.py`). The block testbenches (`bias_tb`, `ring_tb`, `cmp_tb`, `window_headroom`) are plain ngspice decks, which also run on their own from benches/ with `ngspice -b`. Run so, their resistors are flat, which moves their figures only at the ends of the temperature range. `window_headroom` reads device probes and runs on the schematic alone.
+Every script, deck and test reaches the kit through `PDK_ROOT` alone, and the Makefile, `.ci/run` and the Python code stop with a message when it is unset or holds no sky130A. The plain decks in benches/ include `build/kit.spice`, which `make kit` writes from `PDK_ROOT`.
+
+ngspice holds the kit's res_xhigh_po flat over temperature. Every bench therefore runs through `benches/scaled.py` or its own script, which copy the sign-off netlist with each resistor body length scaled to the kit's coefficients at the run's corner and temperature (`oneslope/tempco.py`). The block testbenches (`bias_tb`, `ring_tb`, `cmp_tb`, `window_headroom`) are plain ngspice decks, which also run on their own from benches/ with `ngspice -b` after `make kit`. Run so, their resistors are flat, which moves their figures only at the ends of the temperature range. `window_headroom` reads device probes and runs on the schematic alone.
 
 `make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/. Four more runs stay outside CI and are recorded under runs/: `make vref-zero` (conversions with VREF at 0 V), `make steps` (conversions at M = 8 from 27 to 37 °C), `make conversions` (conversions at M = 128 at each corner, hours each) and `make curvature` (the model at tt, which prints the fixed trim term of `oneslope/model.py`). `make curvature-check` runs the model's ring and window runs at tt, one worker a temperature (32 s by hand on the commit that made it so, with three single-threaded runs beside it on the 8 cores), and fails when that term is more than 5 % from what the circuit now gives; the sign-off runs it for the planted circuit fault that bends the ratio's curve. `make plots` draws the datasheet's curves from the run folders of the last `make test`.
 
 The datasheet is doc/datasheet.rst.
 
-The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the stock OpenROAD flow (in `$FLOW_HOME`, /opt/orfs/flow by default), Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, /opt/eda/bin/python3 by default), and the sky130A kit under /opt/pdk. Python packages are numpy, scipy, pytest and matplotlib (for the datasheet plots), installed into `.venv` by the Makefile.
+The project needs the `signoff` command, the project's sign-off tool, which is installed on the build machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each specification row, bench and part that is not met or not built yet, with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the stock OpenROAD flow (in `$FLOW_HOME`, /opt/orfs/flow by default), Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, /opt/eda/bin/python3 by default), and the sky130A kit under `$PDK_ROOT`. Python packages are numpy, scipy, pytest and matplotlib (for the datasheet plots), installed into `.venv` by the Makefile.
 
 ## 4. Results
 
