@@ -207,7 +207,7 @@ The figures in each section come from the testbench of that block, run through `
    With the waveform read directly, the periods of the buffered clock ``lclk`` at tt and 55 °C scattered by up to 10 ns from one period to the next: at the ring runs' 10 ns time step ngspice stepped over each clock edge in a single step, so an interpolated crossing could lie anywhere in it. Read on the first timing node, whose ramps are slow, the scatter fell to 2.5 ns, still 0.2 % of the period, and the halves of 20 periods differed by 6e-4. At the default relative tolerance the period itself moved by 7e-4 between step limits of 2 and 1 ns. Fix: the ring runs read the first timing node, with a relative tolerance of 1e-4 and a step limit of 4 ns, where the halves agreed within 4e-5 and the period within 1e-5 of a 1 ns run. The old reading also moved the typical die's inaccuracy, from 1.45 to 1.85 °C, because its ratio at 55 °C had read 0.09 % low.
 
 8.7 A false operating point in the ring and window runs
-   The false point of 8.4 is not limited to the noise deck. In a copy of the model's ring deck on the committed circuits at ff and 35 °C, and in plain operating points at several other temperatures, gmin stepping landed on a point with the bias core's resistor node and mirror gate near -0.8 V and about 60 µA in the core. With a bias core of wider pair units it gave a 74 ns ring period at ff_hot and -5 °C, and the 62 ns period of tt sample 1 in the third inaccuracy attempt (runs/attempts.rst) looks like the same point; that run was not repeated. A trial with the rail of the present design and a regular-threshold pull-up switch met a third such point at tt sample 2 and -5 °C, with the rail at -1.92 V and an 8 ns period. Fix: every ring and window run of the model saves the core's resistor node, and every ring run its rail, and is repeated with the other stepping when either leaves the range from ground to the supply. It fails when both steppings leave it.
+   The false point of 8.4 is not limited to the noise deck. In a copy of the model's ring deck on the committed circuits at ff and 35 °C, and in plain operating points at several other temperatures, gmin stepping landed on a point with the bias core's resistor node and mirror gate near -0.8 V and about 60 µA in the core. With a bias core of wider pair units it gave a 74 ns ring period at ff_hot and -5 °C, and the 62 ns period of tt sample 1 in the third inaccuracy attempt (runs/attempts.rst) looks like the same point; that run was not repeated. A trial with a resistor-fed ring rail and a regular-threshold pull-up switch in the ring met a third such point at tt sample 2 and -5 °C, with the rail at -1.92 V and an 8 ns period. Fix: every ring and window run of the model saves the core's resistor node, and every ring run its rail, and is repeated with the other stepping when either leaves the range from ground to the supply. It fails when both steppings leave it.
 
 9. Recorded runs
 ================
