@@ -87,13 +87,14 @@ convert: venv logic layout
 # -----------------------------------------------------------------------------
 # Fixed second-order trim term
 # -----------------------------------------------------------------------------
-# The model bench at tt on the nominal die prints curvature_fit, the value
-# of CURVATURE in oneslope/model.py.
+# The model's ring and window runs on the nominal dies of the three corners,
+# and the term that makes their largest error smallest. The tt die's own
+# curvature_fit is printed beside it.
 
 curvature: venv layout
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/oneslope.toml model --corner tt --samples 0 \
-		--out build/curvature | tee build/curvature.log
-	@grep -o "curvature_fit=[^,]*" build/curvature.log
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" ONESLOPE_MODEL_RUNS=curve signoff sim signoff/oneslope.toml model \
+		--samples 0 --out build/curvature | tee build/curvature.log
+	$(PY) benches/common_term.py build/curvature/spec
 
 # The same run, held against CURVATURE: fails when the term is stale.
 curvature-check: venv layout

@@ -10,8 +10,9 @@ ss_cold and ff_hot, in full or as curve runs. The ratio that each die's
 command.log printed at the model temperatures gives its curve. The term is
 the one that makes the largest error of the three nominal dies smallest,
 or TERM when given. Every die found, samples included, is printed with its
-own term and its errors at the fixed term, at its own term and with the
-code's quantization at M = 128.
+own term and its errors at the fixed term and at its own term, with the
+code's quantization at M = 128. A die whose run printed no curve is listed
+with its reason, and the script then exits with an error.
 """
 
 import re
@@ -43,22 +44,23 @@ def curve_of(log):
 
 
 def curves(spec):
-    found = {}
+    """Each die's curve, and the reason for each die that printed none."""
+    found, failed = {}, {}
     for log in sorted((spec / "model").glob("*/command.log")):
         try:
             found[log.parent.name] = curve_of(log.read_text())
         except (TermError, model.ModelError) as error:
-            raise TermError(f"{log}: {error}") from error
+            failed[log.parent.name] = str(error)
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
-        raise TermError(f"no model run of the nominal die at {', '.join(missing)} in {spec}")
-    return found
+        raise TermError(f"no curve of the nominal die at {', '.join(missing)} in {spec}")
+    return found, failed
 
 
 def main(argv):
     if len(argv) not in (2, 3):
         raise TermError("usage: common_term.py SPEC [TERM]")
-    found = curves(Path(argv[1]))
+    found, failed = curves(Path(argv[1]))
     term = float(argv[2]) if len(argv) == 3 else model.common_curvature(found[corner] for corner in CORNERS)
     print(f"common_term = {term:.6e}")
     worst = 0.0
@@ -69,11 +71,15 @@ def main(argv):
         print(f"{die}: own term {own:.4e}, error {fixed:.3f} at the fixed term, "
               f"{np.max(np.abs(model.trimmed_error(curve, 128, own))):.3f} at its own")
     print(f"worst_error_c = {worst:.4f}")
+    # A die without a curve is a failure of the whole reading, after the rest.
+    for die, reason in failed.items():
+        print(f"{die}: no curve, {reason}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv)
+        sys.exit(main(sys.argv))
     except (OSError, ValueError, TermError) as error:
         print(f"common_term: {error}", file=sys.stderr)
         sys.exit(1)
