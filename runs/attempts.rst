@@ -111,7 +111,28 @@ The limit is ±2.0 °C from -40 to 125 °C after a trim at 25 and 85 °C with on
      - tt 1.98 to 3.06 °C on four samples, and 147.7 °C on sample 1; ss_cold 4.34 to 5.28 °C; ff_hot 3.87 to 5.33 °C (``signoff sim signoff/oneslope.toml model -j 4`` on the copy). Resolution on the nominal dies: tt 0.094, ss_cold 0.069, ff_hot 0.128 °C
      - The terms that the dies want now span -2e-4 to 8e-4 /K (2e-4 to 1.5e-3 /K before), but the tt nominal die keeps 3.07 °C even with its own term, so its curve has a larger third-order part than the committed ring's; this ring is also slower (403 kHz at tt and 25 °C, against 720 kHz). At tt sample 1 and 25 °C the model read a 62 ns period, which is not a five-stage ring's; that run was not examined further. The rail loop's phase margin fell to 13.8 ° at tt and 125 °C (``rail_loop`` on the copy, limit 45 °); which of the changes caused it was not isolated. The change was not adopted, because it misses the row by more than attempt 2 at the worst die, leaves a ring start that the bench does not always meet, and breaks the rail loop. Missed.
 
-After three attempts the row stays missed and pending. The committed design's figure is 22.1 °C (attempt 1); the best trial, attempt 2, reached 5.70 °C. What would meet the row is a ring whose delay per stage is set by a linear capacitor and a threshold that does not move with temperature, rather than by the switching points of its own transistors; that is a new ring, not a size change.
+After three attempts the row stays missed and pending. The committed design's figure is 22.1 °C (attempt 1); the best trial, attempt 2, reached 5.70 °C.
+
+The three attempts above were judged with ring periods from a delayed ``meas``, which can misread (doc/failures.rst, 8.5 and 8.6). Attempts 1 and 2 were run again with the model bench's curve runs, which take every period from the waveform with the settling check, at every corner with five samples (``ONESLOPE_MODEL_RUNS=curve signoff sim signoff/oneslope.toml model -j 1``, on the committed design and on a copy with attempt 2's switches), and read at the same fixed term of 7.264e-4 /K with ``benches/common_term.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Recorded
+     - Recomputed
+     - What moved
+   * - 1
+     - tt 1.18 to 1.77 °C, ss_cold 4.22 to 5.42 °C, ff_hot 4.00 to 22.1 °C
+     - tt 0.82 to 2.02 °C, ss_cold 4.14 to 5.02 °C, ff_hot 4.36 to 8.94 °C (sample 3 printed no figure, because its ring at 85 °C missed the settling check, 1.05e-4 between halves, before the finer retries were added)
+     - ff_hot sample 1 fell from 22.1 to 8.18 °C, so its figure was the misreading. The worst die is now ff_hot sample 2 at 8.94 °C. The tt nominal die rose from 1.45 to 1.85 °C, because its ratio at 55 °C had read 0.09 % low.
+   * - 2
+     - tt 1.20 to 2.57 °C, ss_cold 3.16 to 5.70 °C, ff_hot 1.50 to 4.11 °C
+     - tt 1.52 to 2.65 °C, ss_cold 3.00 to 5.81 °C, ff_hot 1.86 to 4.24 °C
+     - ff_hot sample 1 reads 3.74 °C. Its fall from 22.1 °C was mostly the misreading, and from the recomputed 8.18 °C of attempt 1 the longer switches gain 4.4 °C there. The worst die stays ss_cold sample 2.
+
+Attempt 3 was not run again, because its copy was not kept. Its 147.7 °C at tt sample 1 came from a 62 ns period, which looks like the false operating point of doc/failures.rst, 8.7.
+ What would meet the row is a ring whose delay per stage is set by a linear capacitor and a threshold that does not move with temperature, rather than by the switching points of its own transistors; that is a new ring, not a size change.
 
 5. resolution
 =============
