@@ -53,6 +53,7 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     text = (ROOT / "benches/conversion.spice").read_text().replace("../circuits/", f"{ROOT}/circuits/")
+    text = text.replace("../build/", f"{ROOT}/build/")
     for old, new in changes(periods).items():
         if text.count(old) != 1:
             raise scaled.BenchError(f"conversion.spice no longer holds {old.strip()!r} once")
