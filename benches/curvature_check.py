@@ -5,8 +5,9 @@
 
     curvature_check.py [RUN_FOLDER]
 
-The fixed second-order trim term is taken once from the typical corner's
-nominal die (``make curvature``) and written into the product code. A
+The fixed second-order trim term is taken once from the nominal dies of the
+three corners (``make curvature``) and written into the product code, where
+it lies within 1.1 % of the typical die's own term. A
 circuit change that bends the ratio's curve leaves that constant stale, and
 every trimmed die then carries the difference. This check runs the model
 bench's ring and window runs at tt on the nominal die, one worker a

@@ -31,11 +31,12 @@ RANGE_C = (-40.0, 125.0)
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
-# Fixed second-order trim term, 1/K. It is the value that `make curvature`
-# printed when it was set (curvature_fit of the model bench at tt, nominal
-# die): the one that gives that curve the smallest largest error after trim.
-# benches/curvature_check.py holds it within 5 % of what the circuit gives.
-CURVATURE = 7.264e-4
+# Fixed second-order trim term, 1/K. It is the common_term that `make
+# curvature` printed when it was set: the one that gives the nominal dies of
+# tt, ss_cold and ff_hot the smallest largest error after trim. It lies
+# within 1.1 % of the tt die's own term, and benches/curvature_check.py holds
+# it within 5 % of what the circuit gives at tt.
+CURVATURE = -8.844e-4
 
 # Ring cycles outside the ramps: two to synchronise start, one to accept,
 # four of capacitor reset before the first release, L after the last trip
