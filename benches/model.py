@@ -565,7 +565,11 @@ def main():
         ring[temp], ring_current[temp], bias_current[temp], rail[temp], settle[temp] = ring_run(
             folder, temp, supply, vref, ring_guess)
         ramp[temp], window_current[temp] = window_run(folder, temp, supply, vref, ramp_guess)
-        ring_guess, ramp_guess = ring[temp], ramp[temp]
+        # The next, warmer ring is faster by at least the ratio of absolute
+        # temperatures, which shortens its run; a short run is repeated longer.
+        index = TEMPS.index(temp)
+        scale = (temp + model.KELVIN) / (TEMPS[index + 1] + model.KELVIN) if index + 1 < len(TEMPS) else 1.0
+        ring_guess, ramp_guess = ring[temp] * scale, ramp[temp]
     curve = printed_curve(ring, ramp, rail, settle)
 
     # The ratio's slope converts ratio changes to degrees at this corner.
@@ -576,44 +580,47 @@ def main():
     print(f"error_untrimmed_curvature_c = {np.max(np.abs(model.trimmed_error(curve, 128, 0.0))):.4f}")
     print(f"inaccuracy_c = {np.max(np.abs(model.trimmed_error(curve, 128))):.4f}")
 
-    # Noise at the corner's temperature
-    freq, ring_density, rb_mv = ring_noise(folder, corner_temp, supply, vref, ring[corner_temp])
-    run, (rail_mv,) = stepped(folder, "rail_noise", RAIL_NOISE, corner_temp, supply, vref,
-                              ["ibias_ota", "ibias_cmp_a", "ibias_cmp_b"], ["rail_mv"])
-    rail_freq, rail_density = read_spectrum(run / "rail_noise.txt")
-    run, (rw_mv,) = stepped(folder, "window_noise", WINDOW_NOISE, corner_temp, supply, vref,
-                            ["ibias_ring", "ibias_rail"], ["rw_mv"], stepping="source")
-    window_freq, window_density = read_spectrum(run / "window_noise.txt")
-    if not (np.array_equal(freq, window_freq) and np.array_equal(freq, rail_freq)):
-        raise ModelBenchError("the noise runs have different frequencies")
+    # Noise at the corner's temperature, nominal die only
+    # The resolution row has no samples, so the mismatch samples skip the
+    # noise and rail sensitivity runs.
+    if nominal:
+        freq, ring_density, rb_mv = ring_noise(folder, corner_temp, supply, vref, ring[corner_temp])
+        run, (rail_mv,) = stepped(folder, "rail_noise", RAIL_NOISE, corner_temp, supply, vref,
+                                  ["ibias_ota", "ibias_cmp_a", "ibias_cmp_b"], ["rail_mv"])
+        rail_freq, rail_density = read_spectrum(run / "rail_noise.txt")
+        run, (rw_mv,) = stepped(folder, "window_noise", WINDOW_NOISE, corner_temp, supply, vref,
+                                ["ibias_ring", "ibias_rail"], ["rw_mv"], stepping="source")
+        window_freq, window_density = read_spectrum(run / "window_noise.txt")
+        if not (np.array_equal(freq, window_freq) and np.array_equal(freq, rail_freq)):
+            raise ModelBenchError("the noise runs have different frequencies")
 
-    # The rail follows VREF, so the ring's period against VREF gives its rail
-    # sensitivity.
-    low = ring_run(folder, corner_temp, supply, REFERENCES[0], ring[corner_temp], "_rail_low")[0]
-    high = ring_run(folder, corner_temp, supply, REFERENCES[1], ring[corner_temp], "_rail_high")[0]
-    rail_sensitivity = np.log(low / high) / (REFERENCES[1] - REFERENCES[0])
-    print(f"ring_rail_sensitivity_per_v = {rail_sensitivity:.4f}")
+        # The rail follows VREF, so the ring's period against VREF gives its rail
+        # sensitivity.
+        low = ring_run(folder, corner_temp, supply, REFERENCES[0], ring[corner_temp], "_rail_low")[0]
+        high = ring_run(folder, corner_temp, supply, REFERENCES[1], ring[corner_temp], "_rail_high")[0]
+        rail_sensitivity = np.log(low / high) / (REFERENCES[1] - REFERENCES[0])
+        print(f"ring_rail_sensitivity_per_v = {rail_sensitivity:.4f}")
 
-    ring_relative = np.hypot(ring_density, rail_sensitivity * rail_density)
-    window_relative = window_density / (rw_mv * 1e-3)
-    r_b = resistance("ptat_bias", "xrb", rs, corner_temp)
-    r_w = resistance("window_osc_core", "xrw", rs, corner_temp)
-    # A noise voltage in series with R_b moves the PTAT current by v / V(R_b),
-    # and one across R_w moves the window current by v / V(R_w).
-    rb_relative = model.resistor_density(r_b, corner_temp) * r_b / (rb_mv * 1e-3)
-    rw_relative = model.resistor_density(r_w, corner_temp) * r_w / (rw_mv * 1e-3)
+        ring_relative = np.hypot(ring_density, rail_sensitivity * rail_density)
+        window_relative = window_density / (rw_mv * 1e-3)
+        r_b = resistance("ptat_bias", "xrb", rs, corner_temp)
+        r_w = resistance("window_osc_core", "xrw", rs, corner_temp)
+        # A noise voltage in series with R_b moves the PTAT current by v / V(R_b),
+        # and one across R_w moves the window current by v / V(R_w).
+        rb_relative = model.resistor_density(r_b, corner_temp) * r_b / (rb_mv * 1e-3)
+        rw_relative = model.resistor_density(r_w, corner_temp) * r_w / (rw_mv * 1e-3)
 
-    duration = 128 * ramp[corner_temp]
-    silent = np.hypot(model.averaged(freq, ring_relative, duration),
-                      model.averaged(freq, window_relative, duration))
-    relative = np.hypot(model.averaged(freq, np.hypot(ring_relative, rb_relative), duration),
-                        model.averaged(freq, np.hypot(window_relative, rw_relative), duration))
-    if not relative > silent * (1 + 1e-6):
-        raise ModelBenchError("the resistors' thermal noise did not move the noise estimate")
-    print(f"noise_c_estimate_without_resistors = {model.noise_c(curve, corner_temp, silent):.5f}")
-    print(f"noise_c_estimate = {model.noise_c(curve, corner_temp, relative):.5f}")
-    print(f"quantization_c = {model.quantization_c(curve, corner_temp, 128):.5f}")
-    print(f"resolution_c = {model.resolution_c(curve, corner_temp, 128, relative):.5f}")
+        duration = 128 * ramp[corner_temp]
+        silent = np.hypot(model.averaged(freq, ring_relative, duration),
+                          model.averaged(freq, window_relative, duration))
+        relative = np.hypot(model.averaged(freq, np.hypot(ring_relative, rb_relative), duration),
+                            model.averaged(freq, np.hypot(window_relative, rw_relative), duration))
+        if not relative > silent * (1 + 1e-6):
+            raise ModelBenchError("the resistors' thermal noise did not move the noise estimate")
+        print(f"noise_c_estimate_without_resistors = {model.noise_c(curve, corner_temp, silent):.5f}")
+        print(f"noise_c_estimate = {model.noise_c(curve, corner_temp, relative):.5f}")
+        print(f"quantization_c = {model.quantization_c(curve, corner_temp, 128):.5f}")
+        print(f"resolution_c = {model.resolution_c(curve, corner_temp, 128, relative):.5f}")
 
     # Conversion time and energy at the corner's temperature
     current = (bias_current[corner_temp] + ring_current[corner_temp] + window_current[corner_temp]) * 1e6

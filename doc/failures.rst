@@ -193,11 +193,11 @@ The figures in each section come from the testbench of that block, run through `
    The model's noise estimate gave 0.335 °C rms at ff_hot and 0.187 °C at tt against 0.1 °C, from the flicker noise of the PTAT core's diode and output copy. Four times the gate area of the bias core's nfet units cut the figure by 40 % in a trial, and the same for its pfet mirror and the rail's sinks a further 6 to 14 %, to 0.106 °C at tt and 0.173 °C at ff_hot (runs/attempts.rst, resolution, attempts 2 and 3). Neither was adopted: the row still missed, and a copy with these changes lost the rail loop's phase margin at tt and 125 °C.
 
 8.3 Model precision
-   Two sign-offs whose model decks differed only in line order moved single mismatch samples of the inaccuracy figure by up to 0.3 °C, because the model's runs use ngspice's default tolerance. The datasheet states this precision. A tighter tolerance was not taken, because the model bench already costs twice its planned CPU time.
+   Two sign-offs whose model decks differed only in line order moved single mismatch samples of the inaccuracy figure by up to 0.3 °C, because the model's runs use ngspice's default tolerance. The datasheet states this precision. A tighter tolerance was not taken then, because the model bench already cost twice its planned CPU time. The ring and window runs now use a relative tolerance of 1e-4, which the settling check needs (8.6).
 
 
 8.4 A false operating point of the bias-copy noise deck
-   In ring-only sweeps on the committed circuits at ff_hot, the operating point of the model's bias-copy noise deck (``RING_NOISE`` in benches/model.py) at 85 °C converged, for mismatch samples 1 and 5, to a solution with the bias core's resistor node at -0.83 V and 14.8 µA in the copy, which the circuit cannot reach from its supply; gmin stepping found it. The model bench runs that deck only at the corner's own temperature (125 °C at ff_hot, 25 °C at tt, -40 °C at ss_cold), where it was not seen, so no printed figure came from it. Fix: the bench holds the bias core's resistor node between ground and the supply, where its positive delta-Vbe lies, and repeats a run outside that range with source stepping (``ring_noise_run`` in benches/model.py). Rerun on the run folders of the clean-clone sign-off of ``runs/cpu.rst`` (ff_hot samples 1 and 5, 85 °C, with the sign-off's ngspice settings), gmin stepping gave -828 and -827 mV at the node and 14.9 and 14.6 µA in the copy, and the repeated runs 79.4 and 77.6 mV and 159 and 149 nA. The model bench at tt printed the same figures as before the fix.
+   In ring-only sweeps on the committed circuits at ff_hot, the operating point of the model's bias-copy noise deck (``RING_NOISE`` in benches/model.py) at 85 °C converged, for mismatch samples 1 and 5, to a solution with the bias core's resistor node at -0.83 V and 14.8 µA in the copy, which the circuit cannot reach from its supply; gmin stepping found it. The model bench runs that deck only at the corner's own temperature (125 °C at ff_hot, 25 °C at tt, -40 °C at ss_cold), where it was not seen, so no printed figure came from it. Fix: the bench holds the bias core's resistor node between ground and the supply, where its positive delta-Vbe lies, and repeats a run outside that range with source stepping (``ring_noise_run`` in benches/model.py then, ``stage_noise_run`` now). Rerun on the run folders of the clean-clone sign-off of ``runs/cpu.rst`` (ff_hot samples 1 and 5, 85 °C, with the sign-off's ngspice settings), gmin stepping gave -828 and -827 mV at the node and 14.9 and 14.6 µA in the copy, and the repeated runs 79.4 and 77.6 mV and 159 and 149 nA. The model bench at tt printed the same figures as before the fix.
 
 
 8.5 Ring periods from a delayed measure
@@ -208,6 +208,12 @@ The figures in each section come from the testbench of that block, run through `
 
 8.7 A false operating point in the ring and window runs
    The false point of 8.4 is not limited to the noise deck. In a copy of the model's ring deck on the committed circuits at ff and 35 °C, and in plain operating points at several other temperatures, gmin stepping landed on a point with the bias core's resistor node and mirror gate near -0.8 V and about 60 µA in the core. With a bias core of wider pair units it gave a 74 ns ring period at ff_hot and -5 °C, and the 62 ns period of tt sample 1 in the third inaccuracy attempt (runs/attempts.rst) looks like the same point; that run was not repeated. A trial with a resistor-fed ring rail and a regular-threshold pull-up switch in the ring met a third such point at tt sample 2 and -5 °C, with the rail at -1.92 V and an 8 ns period. Fix: every ring and window run of the model saves the core's resistor node, and every ring run its rail, and is repeated with the other stepping when either leaves the range from ground to the supply. It fails when both steppings leave it.
+
+8.8 A steered ring with a current-limited detector supply
+   A ring whose stages steer strong-inversion copies of the bias current between a 29.6 fF MIM timing node and a dump, with two-inverter trip detectors on a supply limited to eight bias units, removed the leaking switch and the channel-charge dump and cut the gate and junction share of each node to 7 %. Its nominal dies still wanted -3.1e-4 /K (tt) and -5.1e-4 /K (ff_hot) with own-term errors of 1.75 and 2.18 °C, because its pull-up and pull-down currents differed (181 and 209 nA at tt and 25 °C). Its periods failed the settling check at tt and 85 °C by 1.2e-4 to 3.6e-4 between halves, also at 1 ns steps, and its 1.7 µA of steered current weakened the rail loop to 24 dB of gain at tt and 125 °C, with no operating point found at ss_cold. Not adopted (runs/attempts.rst, ring redesign, attempt 1). Earlier candidates of the same work, with series switches on long current sources, dumped those sources' channel charge into the node at every edge.
+
+8.9 A low-noise bias that changed the current's shape
+   A bias whose five outputs copy a strong-inversion diode instead of the core's weak-inversion diode, with the core pair at w = 32, l = 4, cut the relative noise of the ring's current over a conversion 6.4 times at tt and 7.4 times at ff and 125 °C. It also removed the drain-voltage deficit of the old output copies (0.909, 0.949 and 0.988 of the core current at -40, 25 and 125 °C at tt), which the ring's curve had been taken with, and its wide pair units bent the current by about 2 % at the hot end through their junction leakage. With the present ring the errors of the nominal dies at their own terms rose to 6 to 11 °C. Not adopted (runs/attempts.rst, ring redesign, resolution attempt 1).
 
 9. Recorded runs
 ================

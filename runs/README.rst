@@ -21,6 +21,8 @@ This folder keeps the recorded results of runs that are too long or too early fo
      - whole-circuit conversions at M = 128 at tt, ss_cold and ff_hot, with code, ratio and CPU time (``make conversions``)
    * - ``conversions.toml``
      - configuration of those conversions, outside CI
+   * - ``ring.rst``
+     - the ring's own currents, off currents and node charge at the corners, and its settling time
    * - ``steps.rst``
      - conversions at M = 8 from 27 to 37 °C in 2 °C steps (``make steps``)
    * - ``steps.toml``
