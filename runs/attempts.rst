@@ -160,3 +160,55 @@ The limit is 0.1 °C rms at M = 128. The model bench adds the quantization of on
      - The pfet mirror and the rail's sinks were the next flicker sources after attempt 2. The figure falls by a further 6 % at tt and 14 % at ff_hot, and tt misses by 6 %. With the ring of inaccuracy attempt 3 on top, the same copy read tt 0.094, ss_cold 0.069 and ff_hot 0.128 °C, so only ff_hot missed, where the ratio's slope at 125 °C is lowest; but that copy's rail loop kept only 13.8 ° of phase margin at tt and 125 °C, and its inaccuracy was worse than attempt 2's. Not adopted, for the rail loop and because the row stays missed at ff_hot. Missed.
 
 After three attempts the row stays missed and pending with the committed design's 0.335 °C at ff_hot; the best trial reached 0.128 °C.
+
+These resolution figures came from the earlier noise estimate, which held a typed-in copy of the ring's input diode and none of the ring's own devices. The estimate now holds the ring's bias network and one stage (design review, R28), and at tt it read 0.239 °C for the committed design, against 0.187 °C before.
+
+6. inaccuracy, ring redesign
+============================
+
+The attempts below count from 1 again, for the redesign of the ring, its rail and its bias. Every figure is from the model bench's curve runs, which take periods from the waveforms with the settling check (``ONESLOPE_MODEL_RUNS=curve signoff sim signoff/oneslope.toml model --corner CORNER``), read with ``benches/common_term.py`` at the term named. The ring's own currents, measured first, are in ``runs/ring.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design state
+     - Figures
+     - Reading
+   * - 1
+     - Trial on a copy, not adopted: a new ring whose stages steer strong-inversion copies (pfet l = 16, nfet l = 15) between a 29.6 fF MIM timing node and a dump, with two-inverter trip detectors on a supply limited to eight bias units, on the bias and rail of the committed design
+     - Nominal dies want -3.1e-4 /K (tt) and -5.1e-4 /K (ff_hot), with own-term errors of 1.75 and 2.18 °C and 6.5 and 7.9 °C at the term of 7.264e-4 /K. Its periods missed the settling check at tt and 85 °C (halves 1.23e-4 apart) and at ff_hot and -5 °C (1.05e-4), and on the resistor-fed rail still by 2.7e-4 to 3.6e-4 after the retries at 2 and 1 ns. ss_cold and the samples were not run.
+     - The steering removed the off-switch leakage and the channel-charge dump, and the gate and junction share of each node fell to 7 %. The pull-up and pull-down currents still differed (181 and 209 nA at tt and 25 °C), so the trip points did not cancel, and the detectors' current-limited supply made the period wander. Its 1.7 µA of steered current cut the rail loop's gain to 24 dB at tt and 125 °C, and no operating point was found at ss_cold (doc/failures.rst, 8.8). Missed.
+   * - 2
+     - Trial on a copy: the committed ring on a ring rail whose input device carries (rail − Vgs)/R from a 12-segment res_xhigh_po string into a weak-inversion diode, instead of a copy of the PTAT current
+     - At a common term of -8.844e-4 /K: tt 1.76 to 3.03 °C, ss_cold 2.14 to 2.79 °C, ff_hot 0.65 to 3.69 °C, worst ff_hot sample 1, on 13 of the 18 dies (tt samples 3 and 5, ss_cold sample 5 and ff_hot samples 4 and 5 were stopped unfinished to free the machine). The nominal dies want -8.76e-4, -8.84e-4 and -8.19e-4 /K
+     - The rail's departure from its 25 to 85 °C line at -40 °C fell from 1.19 to 1.54 % to 0.38 to 0.51 % over every corner and sample measured, which brought the nominal dies' wanted terms within ±0.3e-4 /K of each other. What remains is the ring's own: the samples want -5.4e-4 to -1.13e-3 /K, and ss_cold keeps 2.3 °C with its own term. Missed.
+   * - 3
+     - Trial on a copy, not adopted: attempt 2 with a regular-threshold pull-up switch (pfet_01v8, w = 0.42, l = 0.5) in every stage, which leaks 9 pA at ff and 125 °C where the lvt one leaks 60 nA, and the low-noise bias of resolution attempt 1
+     - Nominal dies want -2.03e-3, -1.75e-3 and -2.15e-3 /K (tt, ss_cold, ff_hot), with own-term errors of 1.93, 4.52 and 0.61 °C. Without that bias, the same ring read own-term errors of 0.91 °C at tt and 1.64 °C at ff_hot, and its ss_cold run met a false operating point of the rail (doc/failures.rst, 8.7).
+     - The switch removes the leak but moves the pull-up trip point with the regular pfet's threshold, which bends the curve at ss_cold. Missed.
+
+The design of attempt 2 is adopted with the bias of resolution attempt 2, whose output currents keep their shape over temperature within 0.15 %. Its figure at every corner and sample is the sign-off's (README, Section 4). The row stays missed and pending. The three attempts point at the same cause: the charge that the ring's stage delivers in one period depends on its own devices' thresholds, by a different amount at each mismatch sample, because the pull-up and pull-down currents differ by 30 to 50 % and the trip points do not cancel. A ring whose two edges see equal currents from strong-inversion copies and a common trip point, without the steered ring's current cost and detector supply, is the next design to try.
+
+7. resolution, ring redesign
+============================
+
+The estimate holds the ring's bias network and one stage. The runs are ``signoff sim signoff/oneslope.toml model --corner CORNER --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design state
+     - resolution_c
+     - Reading
+   * - 1
+     - Trial on a copy, not adopted: the bias outputs copy a strong-inversion diode fed from the pfet mirror, and the core pair units are w = 32, l = 4
+     - tt 0.060, ss_cold 0.037, ff_hot 0.084 °C, with the earlier estimate that held none of the ring's devices
+     - The relative noise of the ring's current over a conversion fell 6.4 times at tt and 7.4 times at ff and 125 °C. The outputs lost the drain-voltage deficit that the ring's curve was taken with and bent by about 2 % at the hot end, so the inaccuracy errors at each die's own term rose to 6 to 11 °C (doc/failures.rst, 8.9). Missed for inaccuracy.
+   * - 2
+     - Adopted: the bias core pair, its diode and the output copies at w = 16, l = 2 (four times the gate area at the same length, so their drain voltages and their deficit stay), the cascode bias's half copy at three quarters of the core current to cancel the tilt of the deeper weak inversion, and junction areas of fingered devices, with the rail of inaccuracy attempt 2
+     - ff_hot 0.163 °C (noise estimate 0.163, quantization 0.008); the curve runs moved the wanted terms by 0.15e-4 to 0.23e-4 /K and the own-term errors by at most 0.04 °C
+     - The ring's own devices now carry about 57 % of the noise power at 10 Hz (``xring_bias_xndiode`` 0.38, ``xstage_xbot`` 0.16, the pfet diode and feed 0.02), the bias core's diode 0.28 and its output copy 0.12. With a silent bias the estimate would stay near 0.12 °C at ff_hot, so the ring's own diode and current sources need the gate area next. Missed.
+
+The row stays missed and pending after two attempts on the redesign. Its figure at each corner is the sign-off's (README, Section 4).
