@@ -215,6 +215,9 @@ The figures in each section come from the testbench of that block, run through `
 8.9 A low-noise bias that changed the current's shape
    A bias whose five outputs copy a strong-inversion diode instead of the core's weak-inversion diode, with the core pair at w = 32, l = 4, cut the relative noise of the ring's current over a conversion 6.4 times at tt and 7.4 times at ff and 125 °C. It also removed the drain-voltage deficit of the old output copies (0.909, 0.949 and 0.988 of the core current at -40, 25 and 125 °C at tt), which the ring's curve had been taken with, and its wide pair units bent the current by about 2 % at the hot end through their junction leakage. With the present ring the errors of the nominal dies at their own terms rose to 6 to 11 °C. Not adopted (runs/attempts.rst, ring redesign, resolution attempt 1).
 
+8.10 A slow ring run with a wider bias pair
+   With the bias core pair, its diode and the output copies at w = 16, l = 2 and fingered junction areas, which kept the output currents' shape and cut their noise 1.8 times, the model's ring run at tt and -5 °C took about 11 CPU-minutes for 60 µs, with 16,500 time points where the run at 25 °C had 14,000 in under a minute, and printed no warning. The run finished with a plausible period. The cause was not found in the time available, and the bias was not adopted, because the model bench must finish in CI (runs/attempts.rst, ring redesign, resolution attempt 2).
+
 9. Recorded runs
 ================
 
