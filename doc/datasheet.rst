@@ -246,9 +246,9 @@ The inaccuracy and resolution rows are missed, each after three recorded attempt
 
 A die is converted at 25 and 85 °C at M = 128. With x = (code − 2)/128 read at the middle of its step, the line through the two trim points gives T_lin, and the temperature is
 
-    T = T_lin + k (T_lin − 25)(T_lin − 85),  k = 7.264e-4 /K
+    T = T_lin + k (T_lin − 25)(T_lin − 85),  k = -8.844e-4 /K
 
-where k is the same for every die. It is the term that gives the tt nominal die the smallest largest error, printed by ``make curvature`` (7.264e-4 /K); ``make curvature-check`` fails when the circuit's own term moves more than 5 % from it, and read 7.271e-4 /K (``make curvature-check`` on the commit that added it, and again on commit "Run the trim term check's ring and window runs one worker a temperature, without the noise and sensitivity runs"). At tt the error after trim is 1.45 °C on the nominal die and 1.18 to 1.77 °C on the five samples. The model's runs use the default tolerance of ngspice, and two sign-offs of the same design whose decks differed only in line order moved single samples by up to 0.3 °C, which is the model's precision for this figure.
+where k is the same for every die. It is the term that gives the nominal dies of tt, ss_cold and ff_hot together the smallest largest error, printed as ``common_term`` by ``make curvature`` (-8.844e-4 /K, on commit "Take the ring rail's input current from a resistor on the rail, set the fixed trim term from the three nominal dies, and move the rail's planted fault onto the new input device"). It lies within 1.1 % of the tt nominal die's own term (-8.754e-4 /K), and ``make curvature-check``, which fails when the tt die's own term moves more than 5 % from k, read -8.754e-4 /K on that commit. Each model run takes its ring periods from the waveforms with a settling check and a relative tolerance of 1e-4 (Section 11).
 
 7. Current, time and energy
 ===========================
@@ -342,3 +342,5 @@ The window core (35,106 µm²) and the comparator (4,174 µm², two are used) ar
 ====================
 
 ngspice holds res_xhigh_po flat over temperature, so every testbench scales the resistor lengths to the kit's coefficient at its corner and temperature (``oneslope/tempco.py``). The plain decks in benches/ run alone without that scaling, which moves their figures only at the ends of the temperature range. ngspice gives the res_xhigh_po body no thermal noise, so the model adds 4kT/R of R_b and R_w by hand. ngspice has no periodic noise analysis, so the resolution is an estimate from ``.noise`` at the operating point, averaged over the conversion from 1 Hz up.
+
+The model's ring runs take each period from the first timing node's crossings over the last 20 periods of the run, with a relative tolerance of 1e-4 and a step limit of 4 ns, and a run counts only when the two halves of those periods agree within 1e-4 and every period lies within 1 % of their mean. The noise estimate holds the bias, the rail, the ring's own bias network and one ring stage, whose pull-up and pull-down currents are each weighted by half of the period and added as correlated, which overstates the stage's own devices.

@@ -4,6 +4,8 @@ Conversions at M = 128
 
 Full 128-period whole-circuit conversions are too long for CI. ``make conversions`` runs one at each corner's own temperature (tt at 27 °C, ss_cold at -40 °C, ff_hot at 125 °C), one core each, with ``benches/steps.py --periods 128``: the conversion bench's deck (``benches/conversion.spice``) with sel at 11, a ceiling of 45 µs plus 128 ramps of 84 µs with 10 % on top (11.9 ms), the resistor coefficient restored and the window core and comparator extracted. Its figures are those of the conversion bench's post step (code, code_error, ratio from the waveforms, ring frequency, mean ramp, conversion time) and ``cpu_min``, the user and system time of the run's ngspice, which the operating system reports to ``steps.py``.
 
+The runs below are of the ring rail before its input current came from a resistor on the rail. They were not run again on the present rail, because the three take 1.4 to 2.0 CPU-hours each, and the item stands in ``signoff/pending``. On the present rail the same make target was started once and failed at once, because the derived 128-period deck reached the kit include by a path relative to its own folder; ``benches/steps.py`` now gives that include its full path. Started again after that fix, the runs were stopped after about 20 minutes to free the machine for a bias trial, and were not run to their end.
+
 Runs on the circuits of commit "Judge the trim term check by the model bench's own output alone, and record the bias-copy deck's false operating point"
 ==================================================================================================================================================
 

@@ -75,7 +75,7 @@ Every script, deck and test reaches the kit through `PDK_ROOT` alone, and the Ma
 
 ngspice holds the kit's res_xhigh_po flat over temperature. Every bench therefore runs through `benches/scaled.py` or its own script, which copy the sign-off netlist with each resistor body length scaled to the kit's coefficients at the run's corner and temperature (`oneslope/tempco.py`). The block testbenches (`bias_tb`, `ring_tb`, `cmp_tb`, `window_headroom`) are plain ngspice decks, which also run on their own from benches/ with `ngspice -b` after `make kit`. Run so, their resistors are flat, which moves their figures only at the ends of the temperature range. `window_headroom` reads device probes and runs on the schematic alone.
 
-`make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/. Four more runs stay outside CI and are recorded under runs/: `make vref-zero` (conversions with VREF at 0 V), `make steps` (conversions at M = 8 from 27 to 37 °C), `make conversions` (conversions at M = 128 at each corner, hours each) and `make curvature` (the model at tt, which prints the fixed trim term of `oneslope/model.py`). `make curvature-check` runs the model's ring and window runs at tt, one worker a temperature (32 s by hand on the commit that made it so, with three single-threaded runs beside it on the 8 cores), and fails when that term is more than 5 % from what the circuit now gives; the sign-off runs it for the planted circuit fault that bends the ratio's curve. `make plots` draws the datasheet's curves from the run folders of the last `make test`.
+`make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/. Four more runs stay outside CI and are recorded under runs/: `make vref-zero` (conversions with VREF at 0 V), `make steps` (conversions at M = 8 from 27 to 37 °C), `make conversions` (conversions at M = 128 at each corner, hours each) and `make curvature` (the model's ring and window runs on the nominal dies of the three corners, and the fixed trim term of `oneslope/model.py` that makes their largest error smallest, with every die's errors at it, from `benches/common_term.py`). `make curvature-check` runs the model's ring and window runs at tt, one worker a temperature (32 s by hand on the commit that made it so, with three single-threaded runs beside it on the 8 cores), and fails when that term is more than 5 % from what the circuit now gives; the sign-off runs it for the planted circuit fault that bends the ratio's curve. `make plots` draws the datasheet's curves from the run folders of the last `make test`.
 
 The datasheet is doc/datasheet.rst.
 
