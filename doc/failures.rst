@@ -187,10 +187,10 @@ The figures in each section come from the testbench of that block, run through `
 =============
 
 8.1 Curvature that differs by corner (open)
-   After the trim at 25 and 85 °C with the fixed term from the tt nominal die, the model bench read 22.1 °C at ff_hot sample 1, 5.4 °C at ss_cold and 1.77 °C at tt (clean-clone sign-off of runs/cpu.rst), against ±2.0 °C. The term that each nominal die would want is 7.3e-4, 3.5e-4 and 1.47e-3 /K at tt, ss_cold and ff_hot. The cause is the ring's delay, not its rail: the rail stays within 35 mV over temperature at every corner, while the charge that the bias current delivers in one ring period rises by 3 to 19 % from -40 to 125 °C, by a corner-dependent amount, most likely because each stage switches at points set by its own transistors' thresholds and its timing nodes leak through the off switches at 125 °C. Longer switches cut the worst die to 5.7 °C in a trial, and larger timing capacitors did not bring the corners together (runs/attempts.rst, inaccuracy, attempts 2 and 3). Neither is adopted; the row stays missed after three attempts. The fix is a ring whose delay a linear capacitor and a temperature-independent threshold set.
+   After the trim at 25 and 85 °C with the fixed term from the tt nominal die, the model bench read 22.1 °C at ff_hot sample 1, 5.4 °C at ss_cold and 1.77 °C at tt (clean-clone sign-off of runs/cpu.rst), against ±2.0 °C. The term that each nominal die would want is 7.3e-4, 3.5e-4 and 1.47e-3 /K at tt, ss_cold and ff_hot. The cause is the ring's delay, not its rail: the rail stays within 35 mV over temperature at every corner, while the charge that the bias current delivers in one ring period rises by 3 to 19 % from -40 to 125 °C, by a corner-dependent amount, most likely because each stage switches at points set by its own transistors' thresholds and its timing nodes leak through the off switches at 125 °C. Longer switches cut the worst die to 5.7 °C in a trial, and larger timing capacitors did not bring the corners together (runs/attempts.rst, inaccuracy, attempts 2 and 3). Neither is adopted; the row stays missed after three attempts. The fix is a ring whose delay a linear capacitor and a temperature-independent threshold set. Read from the waveforms (8.5), the figure was 8.94 °C at ff_hot sample 2, not 22.1 °C. Of the redesign's three attempts (runs/attempts.rst, 6), a ring rail whose input current comes from a resistor on the rail was adopted: it brought the nominal dies' wanted terms within ±0.3e-4 /K of each other, and the ring's own mismatch now sets the spread.
 
 8.2 Flicker noise of the bias current (open)
-   The model's noise estimate gave 0.335 °C rms at ff_hot and 0.187 °C at tt against 0.1 °C, from the flicker noise of the PTAT core's diode and output copy. Four times the gate area of the bias core's nfet units cut the figure by 40 % in a trial, and the same for its pfet mirror and the rail's sinks a further 6 to 14 %, to 0.106 °C at tt and 0.173 °C at ff_hot (runs/attempts.rst, resolution, attempts 2 and 3). Neither was adopted: the row still missed, and a copy with these changes lost the rail loop's phase margin at tt and 125 °C.
+   The model's noise estimate gave 0.335 °C rms at ff_hot and 0.187 °C at tt against 0.1 °C, from the flicker noise of the PTAT core's diode and output copy. Four times the gate area of the bias core's nfet units cut the figure by 40 % in a trial, and the same for its pfet mirror and the rail's sinks a further 6 to 14 %, to 0.106 °C at tt and 0.173 °C at ff_hot (runs/attempts.rst, resolution, attempts 2 and 3). Neither was adopted: the row still missed, and a copy with these changes lost the rail loop's phase margin at tt and 125 °C. The estimate now holds the ring's own devices (design review, R28), and with a low-noise bias they carry more than half of the noise (runs/attempts.rst, 7).
 
 8.3 Model precision
    Two sign-offs whose model decks differed only in line order moved single mismatch samples of the inaccuracy figure by up to 0.3 °C, because the model's runs use ngspice's default tolerance. The datasheet states this precision. A tighter tolerance was not taken then, because the model bench already cost twice its planned CPU time. The ring and window runs now use a relative tolerance of 1e-4, which the settling check needs (8.6).
