@@ -28,18 +28,14 @@ xd5 o5 o5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * ==========================================================================
 * The ring settles within 22 us of power-up at every corner. Ten periods of
 * the slowest ring, 0.275 MHz at ss, -40 C and 1.98 V, end before 65 us.
+* The periods are taken from the saved clock by benches/discharge.py, because
+* ngspice can answer a delayed measure with a crossing before its delay.
 .control
 set num_threads=1
 save v(clk_in) v(vdd)
 tran 20n 80u
-let half = v(vdd)[length(v(vdd)) - 1]/2
-meas tran first when v(clk_in)=$&half rise=1 td=25u
-meas tran last  when v(clk_in)=$&half rise=11 td=25u
-* ngspice can answer a td measure with a crossing before td
-if first < 25e-6
-  echo "error: first ring crossing at $&first s, before its td of 25 us"
-end
-let ring_period_us = (last - first)*1e5
-print ring_period_us
+let clock_half_v = v(vdd)[length(v(vdd)) - 1]/2
+print clock_half_v
+wrdata ring_period.txt v(clk_in)
 .endc
 .end
