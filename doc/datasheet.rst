@@ -90,7 +90,7 @@ The code is registered when the M-th ramp trips, and ``done`` rises at the same 
 4.2 Longest conversion
 ----------------------
 
-A host must time out on ``done``, because a stopped ring gives no edge at all. The table below gives the longest conversion that the model found, from the accepted request to ``done``, at ss_cold and -40 °C over the nominal die and five mismatch samples, and a time-out 25 % above it (model bench in ``make test`` on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages", runs/cpu.rst).
+A host must time out on ``done``, because a stopped ring gives no edge at all. The table below gives the longest conversion that the model found, from the accepted request to ``done``, at ss_cold and -40 °C over the nominal die and five mismatch samples, and a time-out 25 % above it (model bench in the clean-clone sign-off of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period" and the one before it (runs/cpu.rst)).
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +99,10 @@ A host must time out on ``done``, because a stopped ring gives no edge at all. T
      - Longest conversion
      - Suggested time-out
    * - 2
-     - 222 µs
+     - 219 µs
      - 280 µs
    * - 8
-     - 742 µs
+     - 744 µs
      - 930 µs
    * - 32
      - 2.84 ms
@@ -111,7 +111,7 @@ A host must time out on ``done``, because a stopped ring gives no edge at all. T
      - 11.2 ms
      - 14 ms
 
-Whole-circuit transistor conversions at M = 128 (runs/conversions.rst) took 10.83 ms from the release to ``done`` at ss_cold and -40 °C on the nominal die, against 10.75 ms from the model at the same point, so the time-out of 14 ms holds 29 % above it; at tt and 27 °C they took 7.12 ms and at ff_hot and 125 °C 4.36 ms, each with its code equal to the ring edges counted in its own waveforms.
+Whole-circuit transistor conversions at M = 128 (runs/conversions.rst), on the ring rail before its present input current, took 10.83 ms from the release to ``done`` at ss_cold and -40 °C on the nominal die, against 10.75 ms from the model at the same point, so the time-out of 14 ms holds 29 % above it; at tt and 27 °C they took 7.12 ms and at ff_hot and 125 °C 4.36 ms, each with its code equal to the ring edges counted in its own waveforms.
 
 With VREF at 0 V at ss_cold and -40 °C the ring stops, no request is taken, ``done`` stays low and both capacitors stay discharged. At 125 °C the ring keeps running and the conversion ends at once with code 2 (runs/vref_zero.rst).
 
@@ -123,7 +123,7 @@ After vdd reaches its level, the window current at ss_cold, -40 °C and 1.62 V t
 5. Characteristics
 ==================
 
-The specification's rows are listed below with their limits and figures, all from ``make test`` on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages" (runs/cpu.rst). Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
+The specification's rows are listed below with their limits and figures, all from ``make test`` in the clean-clone sign-off of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period" and the one before it (runs/cpu.rst). Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
 
 .. list-table::
    :header-rows: 1
@@ -136,14 +136,14 @@ The specification's rows are listed below with their limits and figures, all fro
      - Source
    * - Supply error, 1.62 to 1.98 V
      - 1.5 °C
-     - 0.31 °C
-     - 1.19 °C
+     - 0.43 °C
+     - 1.07 °C
      - ff_hot, -40 °C
      - transistors
    * - Ripple shift, 100 mV at 1 MHz
      - 0.3 °C
-     - 0.175 °C
-     - 0.125 °C
+     - 0.187 °C
+     - 0.113 °C
      - tt
      - transistors
    * - Ramp change, VREF 0.45 to 0.55 V
@@ -154,27 +154,27 @@ The specification's rows are listed below with their limits and figures, all fro
      - transistors, 5 samples a corner
    * - Inaccuracy after trim, -40 to 125 °C
      - ±2.0 °C
-     - 22.1 °C
-     - -20.1 °C (missed)
+     - 3.69 °C
+     - -1.69 °C (missed)
      - ff_hot, sample 1
      - model, 5 samples a corner
    * - Resolution at M = 128
      - 0.1 °C rms
-     - 0.335 °C rms
-     - -0.235 °C (missed)
+     - 0.213 °C rms
+     - -0.113 °C (missed)
      - ff_hot, 125 °C
      - model, noise estimate
    * - Supply current, 1.8 V, 27 °C
      - 15 µA
-     - 3.97 µA
-     - 11.0 µA
+     - 4.08 µA
+     - 10.9 µA
      - tt
      - transistors, gate-level logic
    * - Model ratio against a conversion
      - 0.5 %
-     - 0.415 %
-     - 0.085 %
-     - tt
+     - 0.430 %
+     - 0.070 %
+     - ss_cold
      - model against transistors
    * - Code error of a conversion, typical
      - ±1 count
@@ -196,9 +196,9 @@ The specification's rows are listed below with their limits and figures, all fro
      - transistors
    * - Ring rail loop phase margin
      - 45°
-     - 53.4°
-     - 8.4°
-     - ff_hot, -40 °C
+     - 63.2°
+     - 18.2°
+     - tt, -40 °C
      - schematic
    * - Bias start-up to 1 %
      - 100 µs
@@ -237,7 +237,7 @@ The specification's rows are listed below with their limits and figures, all fro
      - one run
      - routed logic
 
-The stretch rows are supply error within 0.5 °C, met at 0.31 °C, and inaccuracy within ±1.0 °C, missed. The project's own rows (ramp start within 5 mV of ground, trip within 15 mV of VREF, gap within 50 ns, discharge within four ring cycles, and the VREF row at ff, 125 °C and 1.62 V) are all met (README, Section 4).
+The stretch rows are supply error within 0.5 °C, met at 0.43 °C, and inaccuracy within ±1.0 °C, missed. The project's own rows (ramp start within 5 mV of ground, trip within 15 mV of VREF, gap within 50 ns, discharge within four ring cycles, and the VREF row at ff, 125 °C and 1.62 V) are all met (README, Section 4).
 
 The inaccuracy and resolution rows are missed, each after three recorded attempts (runs/attempts.rst), and both stand in ``signoff/pending``. The ratio's curvature differs by corner, so the fixed second-order term from the typical corner leaves several degrees at ss_cold and ff_hot: the charge that the bias current delivers in one ring period rises with temperature by a different amount at each corner. The flicker noise of the PTAT bias current dominates the resolution. Trials on copies reached 5.70 °C and 0.128 °C at their worst dies and were not adopted, for the reasons recorded there.
 
@@ -265,25 +265,25 @@ The table below gives the model's conversion time from the accepted request to `
      - M = 32
      - M = 128
    * - tt, 25 °C
-     - 3.03 µA
-     - 125 µs, 0.68 nJ
-     - 457 µs, 2.49 nJ
-     - 1.78 ms, 9.73 nJ
-     - 7.10 ms, 38.7 nJ
+     - 3.18 µA
+     - 124 µs, 0.71 nJ
+     - 456 µs, 2.61 nJ
+     - 1.78 ms, 10.2 nJ
+     - 7.10 ms, 40.6 nJ
    * - ss_cold, -40 °C
-     - 1.75 µA
-     - 204 µs, 0.58 nJ
-     - 706 µs, 2.00 nJ
-     - 2.72 ms, 7.71 nJ
-     - 10.8 ms, 30.5 nJ
+     - 1.85 µA
+     - 205 µs, 0.61 nJ
+     - 708 µs, 2.12 nJ
+     - 2.72 ms, 8.13 nJ
+     - 10.8 ms, 32.2 nJ
    * - ff_hot, 125 °C
-     - 6.53 µA
-     - 73 µs, 0.95 nJ
-     - 276 µs, 3.57 nJ
-     - 1.09 ms, 14.0 nJ
-     - 4.33 ms, 55.9 nJ
+     - 6.83 µA
+     - 72 µs, 0.98 nJ
+     - 275 µs, 3.72 nJ
+     - 1.08 ms, 14.7 nJ
+     - 4.32 ms, 58.5 nJ
 
-The resolution figure of merit, the energy of a conversion times the square of its rms resolution, is 38.7 nJ × (0.187 °C)² = 1.35 nJ·K² at tt, M = 128, from the noise estimate.
+The resolution figure of merit, the energy of a conversion times the square of its rms resolution, is 40.6 nJ × (0.183 °C)² = 1.36 nJ·K² at tt, M = 128, from the noise estimate.
 
 8. Sensitivities
 ================
@@ -298,19 +298,19 @@ The model's ring and window runs at 25 °C on the nominal die give the code's se
      - Supply, 1.62 to 1.98 V
      - Ratio slope
    * - tt
-     - -0.35 °C/mV
-     - 0.25 °C/V
-     - 0.153 /K at 25 °C
+     - -0.33 °C/mV
+     - 0.64 °C/V
+     - 0.201 /K at 25 °C
    * - ss_cold
      - -0.28 °C/mV
-     - 0.40 °C/V
-     - 0.149 /K at -40 °C
+     - 0.67 °C/V
+     - 0.152 /K at -40 °C
    * - ff_hot
-     - -0.39 °C/mV
-     - 1.58 °C/V
-     - 0.116 /K at 125 °C
+     - -0.35 °C/mV
+     - 0.92 °C/V
+     - 0.293 /K at 125 °C
 
-A VREF that drifts by 1 mV between the trim and a reading therefore moves the reading by about 0.35 °C. The supply bench reads its error as if the ratio were proportional to absolute temperature; with the slopes above its figure is about 1.3 times pessimistic at 27 °C.
+A VREF that drifts by 1 mV between the trim and a reading therefore moves the reading by about 0.33 °C. The inaccuracy figure of Section 5 assumes a VREF that holds its value over -40 to 125 °C. A VREF that moves linearly with temperature is taken out by the trim, but its departure from the line through its values at 25 and 85 °C adds about 0.35 °C a millivolt, so a VREF whose bow stays within ±1 mV of that line over the range is needed to keep the error within 0.35 °C of the figures above. The supply bench reads its error as if the ratio were proportional to absolute temperature; with the slopes above its figure is about 1.3 times pessimistic at 27 °C.
 
 9. Curves
 =========

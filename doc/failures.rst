@@ -201,7 +201,7 @@ The figures in each section come from the testbench of that block, run through `
 
 
 8.5 Ring periods from a delayed measure
-   The model's ring runs took their period from ``meas tran ... when v(lclk)=... rise=1 td=12u`` and the eleventh rise. ngspice returned a first crossing before the delay in two of 24 runs (11.78 µs for ff_hot sample 1 at 125 °C and 11.17 µs for the ff_hot nominal die at -10 °C), so those periods read 3.6 and 7.3 % long, and the first of them made the 22.1 °C of the inaccuracy row. Fix: every period and ramp of the model is taken from the waveform's crossings by ``oneslope/periods.py``. The plain decks and the current bench that keep a delayed measure print an error, which fails their bench, when its crossing lies before the delay.
+   The model's ring runs took their period from ``meas tran ... when v(lclk)=... rise=1 td=12u`` and the eleventh rise. ngspice returned a first crossing before the delay in two of 24 runs (11.78 µs for ff_hot sample 1 at 125 °C and 11.17 µs for the ff_hot nominal die at -10 °C), so those periods read 3.6 and 7.3 % long, and the first of them made the 22.1 °C of the inaccuracy row. Fix: every period and ramp of the model is taken from the waveform's crossings by ``oneslope/periods.py``. The plain decks and the current bench that keep a delayed measure print an error, which fails their bench, when its crossing lies before the delay. In the first clean-clone sign-off after that, the discharge bench's ring period deck at tt, 125 °C and 1.62 V read its eleventh crossing after 25 µs at 32.02 µs and its first at 33.60 µs, a negative period, which its own check caught. That deck now saves its clock, and ``benches/discharge.py`` takes the ten periods after 25 µs from it; the same point then read 0.70 µs and 2.16 ring cycles.
 
 8.6 Clock edges between time points
    With the waveform read directly, the periods of the buffered clock ``lclk`` at tt and 55 °C scattered by up to 10 ns from one period to the next: at the ring runs' 10 ns time step ngspice stepped over each clock edge in a single step, so an interpolated crossing could lie anywhere in it. Read on the first timing node, whose ramps are slow, the scatter fell to 2.5 ns, still 0.2 % of the period, and the halves of 20 periods differed by 6e-4. At the default relative tolerance the period itself moved by 7e-4 between step limits of 2 and 1 ns. Fix: the ring runs read the first timing node, with a relative tolerance of 1e-4 and a step limit of 4 ns, where the halves agreed within 4e-5 and the period within 1e-5 of a 1 ns run. The old reading also moved the typical die's inaccuracy, from 1.45 to 1.85 °C, because its ratio at 55 °C had read 0.09 % low.

@@ -101,7 +101,10 @@ def error_plot(runs, target):
     axis.set_xlabel("Temperature (°C)")
     axis.set_ylabel("Error after trim at M = 128 (°C)")
     axis.grid(alpha=0.3)
-    axis.legend(loc="lower left")
+    # Above the curves, where the legend hides none of them
+    bottom, top = axis.get_ylim()
+    axis.set_ylim(bottom, top + 0.35 * (top - bottom))
+    axis.legend(loc="upper center", ncol=3)
     fig.tight_layout()
     fig.savefig(target)
 

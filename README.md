@@ -75,7 +75,7 @@ Every script, deck and test reaches the kit through `PDK_ROOT` alone, and the Ma
 
 ngspice holds the kit's res_xhigh_po flat over temperature. Every bench therefore runs through `benches/scaled.py` or its own script, which copy the sign-off netlist with each resistor body length scaled to the kit's coefficients at the run's corner and temperature (`oneslope/tempco.py`). The block testbenches (`bias_tb`, `ring_tb`, `cmp_tb`, `window_headroom`) are plain ngspice decks, which also run on their own from benches/ with `ngspice -b` after `make kit`. Run so, their resistors are flat, which moves their figures only at the ends of the temperature range. `window_headroom` reads device probes and runs on the schematic alone.
 
-`make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/. Four more runs stay outside CI and are recorded under runs/: `make vref-zero` (conversions with VREF at 0 V), `make steps` (conversions at M = 8 from 27 to 37 °C), `make conversions` (conversions at M = 128 at each corner, hours each) and `make curvature` (the model's ring and window runs on the nominal dies of the three corners, and the fixed trim term of `oneslope/model.py` that makes their largest error smallest, with every die's errors at it, from `benches/common_term.py`). `make curvature-check` runs the model's ring and window runs at tt, one worker a temperature (32 s by hand on the commit that made it so, with three single-threaded runs beside it on the 8 cores), and fails when that term is more than 5 % from what the circuit now gives; the sign-off runs it for the planted circuit fault that bends the ratio's curve. `make plots` draws the datasheet's curves from the run folders of the last `make test`.
+`make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/. Four more runs stay outside CI and are recorded under runs/: `make vref-zero` (conversions with VREF at 0 V), `make steps` (conversions at M = 8 from 27 to 37 °C), `make conversions` (conversions at M = 128 at each corner, hours each) and `make curvature` (the model's ring and window runs on the nominal dies of the three corners, and the fixed trim term of `oneslope/model.py` that makes their largest error smallest, with every die's errors at it, from `benches/common_term.py`). `make curvature-check` runs the model's ring and window runs at tt, one worker a temperature (about four minutes by hand on the commit that moved it to the present rail, on a loaded machine), and fails when that term is more than 5 % from what the circuit now gives; the sign-off runs it for the planted circuit fault that bends the ratio's curve. `make plots` draws the datasheet's curves from the run folders of the last `make test`.
 
 The datasheet is doc/datasheet.rst.
 
@@ -83,27 +83,27 @@ The project needs the `signoff` command, the project's sign-off tool, which is i
 
 ## 4. Results
 
-Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `make test` on a clean clone of commit "Name OpenROAD runs as runs, and list matplotlib among the Python packages" (runs/cpu.rst), whose last lines were SIGNOFF OPEN for oneslope, with only the items of `signoff/pending` open, and SIGNOFF PASS for the two drawn blocks.
+Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `.ci/run` (`make convert`, then `make test`) on clean clones of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period" and the one before it (runs/cpu.rst). The last lines of the first were SIGNOFF OPEN for oneslope, with only the items of `signoff/pending` open, and SIGNOFF PASS for the two drawn blocks.
 
 | Figure                                     | Value                                                   | Bench, corner                   |
 |--------------------------------------------|---------------------------------------------------------|---------------------------------|
-| Code at M = 2, 27 °C                       | 82 (ratio 39.86, code_error 0)                          | conversion, tt                  |
-| Conversion time from start at M = 2        | 123 µs at tt, 203 µs at ss_cold and -40 °C              | conversion, tt and ss_cold      |
-| Ring frequency                             | 720 kHz at 27 °C                                        | conversion, tt                  |
+| Code at M = 2, 27 °C                       | 84 (ratio 40.90, code_error 0)                          | conversion, tt                  |
+| Conversion time from start at M = 2        | 123 µs at tt                                            | conversion, tt                  |
+| Ring frequency                             | 739 kHz at 27 °C                                        | conversion, tt                  |
 | Ramp, release to trip                      | 55.4 µs at 27 °C                                        | conversion, tt                  |
 | code_error at every corner, -40 and 125 °C | 0 counts                                                | conversion                      |
-| Supply error, 1.62 to 1.98 V               | 0.31 °C worst, at ff_hot and -40 °C (limit 1.5 °C)      | supply, every corner            |
-| Ripple shift                               | 0.175 °C (limit 0.3 °C)                                 | ripple, tt                      |
+| Supply error, 1.62 to 1.98 V               | 0.43 °C worst, at ff_hot and -40 °C (limit 1.5 °C)      | supply, every corner            |
+| Ripple shift                               | 0.187 °C (limit 0.3 °C)                                 | ripple, tt                      |
 | Ramp change for VREF 0.45 to 0.55 V        | 0.68 % worst, ff_hot sample 1 (limit 1 %)               | window_vref, 5 samples a corner |
-| Supply current at 1.8 V, 27 °C             | 3.97 µA (analog 3.14, gate-level logic 0.83)            | current, tt                     |
+| Supply current at 1.8 V, 27 °C             | 4.08 µA                                                 | current, tt                     |
 | Window loop phase margin                   | 71.8° worst (limit 45°)                                 | window_loop, every corner       |
-| Ring rail loop phase margin                | 53.4° worst (limit 45°)                                 | rail_loop, every corner         |
+| Ring rail loop phase margin                | 63.2° worst (limit 45°)                                 | rail_loop, every corner         |
 | Comparator delay and rising threshold      | 235 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF   | cmp_tb, window_cmp.toml         |
 | Logic testbench and reset test             | 0 failures in 153 checks, 0 unknown outputs             | logic                           |
 | Routed logic                               | setup slack 7.7 ns, hold slack 0.15 ns, 0 violations    | flow                            |
-| Inaccuracy after trim, M = 128             | 22.1 °C worst, ff_hot sample 1; 1.77 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
-| Resolution at M = 128                      | 0.335 °C rms at ff_hot, 0.187 at tt (limit 0.1 °C, missed, noise estimate) | model, every corner |
-| Model ratio against a conversion           | 0.415 % worst, tt (limit 0.5 %)                         | agreement, every corner         |
+| Inaccuracy after trim, M = 128             | 3.69 °C worst, ff_hot sample 1; 1.35 to 3.03 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
+| Resolution at M = 128                      | 0.213 °C rms at ff_hot, 0.183 at tt (limit 0.1 °C, missed, noise estimate) | model, every corner |
+| Model ratio against a conversion           | 0.430 % worst, ss_cold (limit 0.5 %)                    | agreement, every corner         |
 
 The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator 4,174 µm².
 
@@ -111,4 +111,6 @@ The drawn blocks are shown below. Each is signed off in its own configuration (s
 
 ![comparator](doc/window_cmp.png)
 
-The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. `signoff/pending` lists what is not met or not built: the inaccuracy and resolution rows, which are missed after three attempts each (runs/attempts.rst). The 128-period transistor conversions at tt, ss_cold and ff_hot, 1.4 to 2.0 CPU-hours each, are recorded in runs/conversions.rst. The transistor steps of finding R1 are in runs/steps.rst and the conversions with VREF at 0 V in runs/vref_zero.rst. The attempts on each missed row are in runs/attempts.rst, the design failures in doc/failures.rst and the design review in doc/design_review.rst.
+The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. `signoff/pending` lists what is not met or not built: the inaccuracy and resolution rows, which are missed after the attempts of the ring redesign (runs/attempts.rst, Sections 6 and 7), and the 128-period transistor conversions, which runs/conversions.rst records for the ring rail before its present input current and which were not run again. The ring's own currents are in runs/ring.rst, the transistor steps of finding R1 in runs/steps.rst and the conversions with VREF at 0 V in runs/vref_zero.rst. The design failures are in doc/failures.rst and the design review in doc/design_review.rst.
+
+The ring rail's input device carries a current set by a resistor from the rail, which leaves the rail's departure from its 25 to 85 °C line within 0.38 to 0.51 % at -40 °C over every corner and sample measured, against 1.19 to 1.54 % with a copy of the PTAT current. It draws about 0.51 µA at tt and 25 °C, 73 nA more than before (a transient of the bias, rail and ring, outside the sign-off).
