@@ -5,6 +5,79 @@ Bench CPU times
 Latest record
 =============
 
+The times below are from ``bash .ci/run`` with an empty HOME and ``CI=true`` on a clean clone of commit "List the missed model rows and the conversions not run again on the new rail", on 8 cores, with each sign-off at ``-j 8`` and nothing else running. ``.ci/run`` now runs ``make convert`` before ``make test``. The whole run took 37.7 minutes of wall time and 230 CPU-minutes (user and system time of ``/usr/bin/time``), past the 30 minutes and 150 CPU-minutes set for it. It ended in SIGNOFF FAIL for oneslope, because the discharge bench read a negative ring period at tt, 125 °C and 1.62 V (doc/failures.rst, 8.5), and every other item failed only where ``signoff/pending`` lists it. window_cmp and window_osc_core ended in SIGNOFF PASS, and the faults check caught all three oneslope faults in 126 s.
+
+The model bench is the first cause of the missed budget: 110 CPU-minutes over its 18 runs, against 35 in the record below, because its ring runs now read 20 settled periods at a 4 ns step limit and a relative tolerance of 1e-4 (design review, R29). The other benches ran 1.2 to 1.5 times slower each than in the record below, with the same number of runs. Every bench's ``minutes`` is at least three times its slowest run here, after the model bench's went from 30 to 35.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - Total (min)
+     - Slowest run (min)
+     - Slowest at
+     - minutes
+   * - oneslope, model
+     - 18
+     - 110.4
+     - 11.32
+     - tt, sample 3
+     - 35
+   * - oneslope, conversion
+     - 7
+     - 27.8
+     - 5.76
+     - ff_hot, 125 °C
+     - 35
+   * - oneslope, supply
+     - 6
+     - 27.1
+     - 7.54
+     - ff_hot, 125 °C
+     - 40
+   * - oneslope, agreement
+     - 3
+     - 14.4
+     - 7.36
+     - ff_hot
+     - 35
+   * - oneslope, window_vref
+     - 16
+     - 11.4
+     - 0.78
+     - ff_hot, sample 5
+     - 8
+   * - oneslope, current
+     - 1
+     - 6.6
+     - 6.59
+     - tt
+     - 50
+   * - oneslope, window_tb
+     - 12
+     - 6.4
+     - 0.71
+     - ff_hot, 125 °C, 1.98 V
+     - 8
+   * - oneslope, ripple
+     - 1
+     - 2.6
+     - 2.61
+     - tt
+     - 20
+   * - oneslope, flow
+     - 1
+     - 2.4
+     - 2.42
+     - one run
+     - 25
+
+Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one single-threaded run on a loaded machine. The rail_loop, window_loop, bias_startup and logic benches took under 0.1 minutes a run.
+
+Record before the resistor-fed ring rail
+========================================
+
 The times below are from ``bash .ci/run`` with an empty HOME on a clean clone of commit "Run the trim term check's ring and window runs one worker a temperature, without the noise and sensitivity runs", on 8 cores, with each sign-off at ``-j 8``. The three 128-period conversions of ``runs/conversions.rst`` had been started before it and were held stopped (SIGSTOP) for the whole run, so nothing else ran on the machine. The whole run took 18.1 minutes of wall time and 124 CPU-minutes (user and system time of ``/usr/bin/time``), within the 40 minutes and 260 CPU-minutes and the 30 minutes aimed at. Its last lines were SIGNOFF OPEN for oneslope, with only the items of ``signoff/pending`` open (the inaccuracy and resolution rows), and SIGNOFF PASS for window_cmp and window_osc_core. The faults check planted three faults in oneslope and one in window_osc_core, and each was caught.
 
 The oneslope specification check took 14.4 minutes of wall time and its faults check 65 s, down from 9.5 minutes, because the trim term check now makes only the model bench's ring and window runs, one worker a temperature. Every other bench ran as many runs as in the record before, in about half the time each: the same commands ran about twice as fast on this machine as on the day of the records below, so times from different records are not to be compared with each other.
