@@ -188,7 +188,7 @@ The attempts below count from 1 again, for the redesign of the ring, its rail an
      - Nominal dies want -2.03e-3, -1.75e-3 and -2.15e-3 /K (tt, ss_cold, ff_hot), with own-term errors of 1.93, 4.52 and 0.61 °C. Without that bias, the same ring read own-term errors of 0.91 °C at tt and 1.64 °C at ff_hot, and its ss_cold run met a false operating point of the rail (doc/failures.rst, 8.7).
      - The switch removes the leak but moves the pull-up trip point with the regular pfet's threshold, which bends the curve at ss_cold. Missed.
 
-The design of attempt 2 is adopted, with the bias of the committed design (resolution attempt 2 was not adopted). Its figure at every corner and sample is the sign-off's (README, Section 4). The row stays missed and pending. The three attempts point at the same cause: the charge that the ring's stage delivers in one period depends on its own devices' thresholds, by a different amount at each mismatch sample, because the pull-up and pull-down currents differ by 30 to 50 % and the trip points do not cancel. A ring whose two edges see equal currents from strong-inversion copies and a common trip point, without the steered ring's current cost and detector supply, is the next design to try.
+The design of attempt 2 is adopted, with the bias of the committed design (resolution attempt 2 was not adopted). In the clean-clone sign-off of runs/cpu.rst, on all 18 dies at the term of -8.844e-4 /K, it read tt 1.35 to 3.03 °C, ss_cold 2.11 to 2.79 °C and ff_hot 0.62 to 3.69 °C, worst at ff_hot sample 1, against 8.94 °C for the design before it. The row stays missed and pending. The three attempts point at the same cause: the charge that the ring's stage delivers in one period depends on its own devices' thresholds, by a different amount at each mismatch sample, because the pull-up and pull-down currents differ by 30 to 50 % and the trip points do not cancel. A ring whose two edges see equal currents from strong-inversion copies and a common trip point, without the steered ring's current cost and detector supply, is the next design to try.
 
 7. resolution, ring redesign
 ============================
@@ -211,4 +211,4 @@ The estimate holds the ring's bias network and one stage. The runs are ``signoff
      - ff_hot 0.163 °C (noise estimate 0.163, quantization 0.008); the curve runs moved the wanted terms by 0.15e-4 to 0.23e-4 /K and the own-term errors by at most 0.04 °C
      - The ring's own devices now carry about 57 % of the noise power at 10 Hz (``xring_bias_xndiode`` 0.38, ``xstage_xbot`` 0.16, the pfet diode and feed 0.02), the bias core's diode 0.28 and its output copy 0.12. With a silent bias the estimate would stay near 0.12 °C at ff_hot, so the ring's own diode and current sources need the gate area next. With this bias the model's ring run at tt and -5 °C took about 11 CPU-minutes for 60 µs, against under one minute at the other temperatures, with no warning in its log (doc/failures.rst, 8.10). The cause was not found, and a model bench that slow at one point cannot be carried by CI, so the bias was not adopted. Missed.
 
-The row stays missed and pending after two attempts on the redesign, with the committed bias. Its figure at each corner is the sign-off's (README, Section 4).
+The row stays missed and pending after two attempts on the redesign, with the committed bias. In the clean-clone sign-off of runs/cpu.rst, on the rail of inaccuracy attempt 2, it read 0.183 °C at tt, 0.152 °C at ss_cold and 0.213 °C at ff_hot, where the steeper ratio of that rail (0.293 a kelvin at 125 °C, against 0.116) lowers the noise in degrees. The bias core's diode and output copy carry 0.49 and 0.20 of the noise power at 10 Hz at ff_hot, and the ring's nfet diode and current source 0.19 and 0.08.
