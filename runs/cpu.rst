@@ -7,7 +7,7 @@ Latest record
 
 The times below are from ``bash .ci/run`` with an empty HOME and ``CI=true`` on a clean clone of commit "List the missed model rows and the conversions not run again on the new rail", on 8 cores, with each sign-off at ``-j 8`` and nothing else running. ``.ci/run`` now runs ``make convert`` before ``make test``. The whole run took 37.7 minutes of wall time and 230 CPU-minutes (user and system time of ``/usr/bin/time``), past the 30 minutes and 150 CPU-minutes set for it. It ended in SIGNOFF FAIL for oneslope, because the discharge bench read a negative ring period at tt, 125 °C and 1.62 V (doc/failures.rst, 8.5), and every other item failed only where ``signoff/pending`` lists it. window_cmp and window_osc_core ended in SIGNOFF PASS, and the faults check caught all three oneslope faults in 126 s.
 
-The model bench is the first cause of the missed budget: 110 CPU-minutes over its 18 runs, against 35 in the record below, because its ring runs now read 20 settled periods at a 4 ns step limit and a relative tolerance of 1e-4 (design review, R29). The other benches ran 1.2 to 1.5 times slower each than in the record below, with the same number of runs. Every bench's ``minutes`` is at least three times its slowest run here, after the model bench's went from 30 to 35.
+The model bench is the first cause of the missed budget: 110 CPU-minutes over its 18 runs, against 35 in the record below, because its ring runs now read 20 settled periods at a 4 ns step limit and a relative tolerance of 1e-4 (design review, R29). The other benches ran 1.2 to 1.5 times slower each than in the record below, with the same number of runs. A second clean-clone run, of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period", with nothing else running, passed: exit 0, SIGNOFF OPEN for oneslope with only the inaccuracy and resolution rows open, SIGNOFF PASS for window_cmp and window_osc_core, and the faults check caught all three oneslope faults in 125 s. It took 41.2 minutes of wall time and 259 CPU-minutes, again past the budget. Its slowest runs were model 12.68 minutes (tt, sample 3, 124.6 over 18 runs), supply 8.72, agreement 7.96 and conversion 7.70, so the model bench's ``minutes`` went from 30 to 40, and every bench's ``minutes`` is at least three times its slowest run in either run.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The model bench is the first cause of the missed budget: 110 CPU-minutes over it
      - 110.4
      - 11.32
      - tt, sample 3
-     - 35
+     - 40
    * - oneslope, conversion
      - 7
      - 27.8
