@@ -239,7 +239,7 @@ The specification's rows are listed below with their limits and figures, all fro
 
 The stretch rows are supply error within 0.5 °C, met at 0.43 °C, and inaccuracy within ±1.0 °C, missed. The project's own rows (ramp start within 5 mV of ground, trip within 15 mV of VREF, gap within 50 ns, discharge within four ring cycles, and the VREF row at ff, 125 °C and 1.62 V) are all met (README, Section 4).
 
-The inaccuracy and resolution rows are missed, each after three recorded attempts (runs/attempts.rst), and both stand in ``signoff/pending``. The ratio's curvature differs by corner, so the fixed second-order term from the typical corner leaves several degrees at ss_cold and ff_hot: the charge that the bias current delivers in one ring period rises with temperature by a different amount at each corner. The flicker noise of the PTAT bias current dominates the resolution. Trials on copies reached 5.70 °C and 0.128 °C at their worst dies and were not adopted, for the reasons recorded there.
+The inaccuracy and resolution rows are missed, each after three recorded attempts on the redesigned ring (runs/attempts.rst, Sections 6 and 7), and both stand in ``signoff/pending``. The nominal dies want curvature terms within 0.8e-4 /K of each other, but the ring's own mismatch spreads the samples' terms from -5.5e-4 to -1.13e-3 /K, because the pull-up and pull-down currents differ and the two edges' trip points do not cancel. The flicker noise of the bias core's diode and of the ring's own weak-inversion copies dominates the resolution. Trials that gave these devices more gate area reached 0.068 °C at ff_hot, but they moved the ring's curvature by more than the inaccuracy budget and were not adopted.
 
 6. Trim
 =======

@@ -216,7 +216,10 @@ The figures in each section come from the testbench of that block, run through `
    A bias whose five outputs copy a strong-inversion diode instead of the core's weak-inversion diode, with the core pair at w = 32, l = 4, cut the relative noise of the ring's current over a conversion 6.4 times at tt and 7.4 times at ff and 125 °C. It also removed the drain-voltage deficit of the old output copies (0.909, 0.949 and 0.988 of the core current at -40, 25 and 125 °C at tt), which the ring's curve had been taken with, and its wide pair units bent the current by about 2 % at the hot end through their junction leakage. With the present ring the errors of the nominal dies at their own terms rose to 6 to 11 °C. Not adopted (runs/attempts.rst, ring redesign, resolution attempt 1).
 
 8.10 A slow ring run with a wider bias pair
-   With the bias core pair, its diode and the output copies at w = 16, l = 2 and fingered junction areas, which kept the output currents' shape and cut their noise 1.8 times, the model's ring run at tt and -5 °C took about 11 CPU-minutes for 60 µs, with 16,500 time points where the run at 25 °C had 14,000 in under a minute, and printed no warning. The run finished with a plausible period. The cause was not found in the time available, and the bias was not adopted, because the model bench must finish in CI (runs/attempts.rst, ring redesign, resolution attempt 2).
+   With the bias core pair, its diode and the output copies at w = 16, l = 2 and fingered junction areas, the model's ring run at tt and -5 °C took about 11 CPU-minutes, where the runs at the other temperatures took under one. Cause: under the kit's HSPICE-compatible mode, which the sign-off sets, gmin stepping at that point ends on a false operating point with the bias core's resistor node at -0.89 V. The transient then steps in about 0.2 ns, and the range check of the bench rejected the run only after its end and repeated it with source stepping, which found the core's own point. Fix: every ring and window run stops at its first time point when the core node or the rail is below ground (``stop when``), and the bench repeats it with the other stepping at once. The same change serves the committed bias, whose runs could meet the same point.
+
+8.11 Quieter ring copies that moved the ring's curve
+   With the ring's nfet diode and stage sinks at sixteen times their gate area (l = 16 instead of 4, at the same W/L), the noise estimate at ff_hot fell to 0.089 °C, but the ring ran about twice as fast and the three nominal dies wanted curvature terms from -2.2e-6 to -1.07e-3 /K, against -8.1e-4 to -8.8e-4 before. Cause: the committed sinks at l = 4 lose current to their low drain voltage, and that loss, which depends on the rail and on temperature, is part of the ring's curve. A longer sink removes it, and so do other lengths (l = 8) by other amounts. Not adopted. The copies can be given area once the period no longer depends on their drain voltages (runs/attempts.rst, ring redesign, resolution attempt 3).
 
 9. Recorded runs
 ================

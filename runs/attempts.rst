@@ -210,5 +210,28 @@ The estimate holds the ring's bias network and one stage. The runs are ``signoff
      - Trial on a copy, not adopted: the bias core pair, its diode and the output copies at w = 16, l = 2 (four times the gate area at the same length, so their drain voltages and their deficit stay), the cascode bias's half copy at three quarters of the core current to cancel the tilt of the deeper weak inversion, and junction areas of fingered devices, with the rail of inaccuracy attempt 2
      - ff_hot 0.163 °C (noise estimate 0.163, quantization 0.008); the curve runs moved the wanted terms by 0.15e-4 to 0.23e-4 /K and the own-term errors by at most 0.04 °C
      - The ring's own devices now carry about 57 % of the noise power at 10 Hz (``xring_bias_xndiode`` 0.38, ``xstage_xbot`` 0.16, the pfet diode and feed 0.02), the bias core's diode 0.28 and its output copy 0.12. With a silent bias the estimate would stay near 0.12 °C at ff_hot, so the ring's own diode and current sources need the gate area next. With this bias the model's ring run at tt and -5 °C took about 11 CPU-minutes for 60 µs, against under one minute at the other temperatures, with no warning in its log (doc/failures.rst, 8.10). The cause was not found, and a model bench that slow at one point cannot be carried by CI, so the bias was not adopted. Missed.
+   * - 3
+     - Trial on a copy, not adopted: the bias of attempt 2, and the ring's nfet diode ``xndiode`` and stage sinks ``xbot`` at w = 1.68, l = 16 and w = 4, l = 16 (sixteen times the gate area at the same W/L)
+     - ff_hot 0.089 °C (noise estimate 0.089, quantization 0.004). Curve runs at the term of -8.844e-4 /K: tt wants -7.29e-4 /K (errors 4.46 °C at the fixed term, 3.29 °C at its own), ss_cold -2.2e-6 /K (12.2 and 4.32 °C), ff_hot -1.07e-3 /K (2.22 and 1.29 °C)
+     - The ring's own devices fell to about 11 % of the noise power at 10 Hz, and the bias core's diode and output copy carry 0.58 and 0.25. The longer sinks lost most of the drain-voltage dependence that the ring had: the pull-down current at ff and 125 °C rose from 132 to 203 nA against 176 nA for the pull-up, the ring ran 1.8 times faster at ff_hot and 2.2 times at ss_cold, and its rail sensitivity fell from -2.06 to -0.27 a volt at ff_hot. With that, the nominal dies' wanted terms spread over 1.07e-3 /K, so the change would lose the inaccuracy row by a wider margin than it gains on resolution. Not adopted. Met for resolution at ff_hot, missed for inaccuracy.
 
-The row stays missed and pending after two attempts on the redesign, with the committed bias. In the clean-clone sign-off of runs/cpu.rst, on the rail of inaccuracy attempt 2, it read 0.183 °C at tt, 0.152 °C at ss_cold and 0.213 °C at ff_hot, where the steeper ratio of that rail (0.293 a kelvin at 125 °C, against 0.116) lowers the noise in degrees. The bias core's diode and output copy carry 0.49 and 0.20 of the noise power at 10 Hz at ff_hot, and the ring's nfet diode and current source 0.19 and 0.08.
+The row stays missed and pending after three attempts on the redesign, with the committed bias. In the clean-clone sign-off of runs/cpu.rst, on the rail of inaccuracy attempt 2, it read 0.183 °C at tt, 0.152 °C at ss_cold and 0.213 °C at ff_hot, where the steeper ratio of that rail (0.293 a kelvin at 125 °C, against 0.116) lowers the noise in degrees. The bias core's diode and output copy carry 0.49 and 0.20 of the noise power at 10 Hz at ff_hot, and the ring's nfet diode and current source 0.19 and 0.08.
+
+Two further trials on copies, after attempt 3, asked whether less length or more width would keep the curve. Both were run with ``ONESLOPE_MODEL_RUNS=curve`` at the three nominal dies, and the second also with the full bench at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Design state
+     - Figures
+   * - Shorter sinks
+     - The committed bias, with ``xndiode`` at w = 0.84, l = 8 and ``xbot`` at w = 2, l = 8 (four times the gate area)
+     - Wanted terms -1.50e-3 (tt), -1.13e-3 (ss_cold) and -1.50e-3 /K (ff_hot), own-term errors 1.29, 1.91 and 0.88 °C. Resolution not run
+   * - Parallel ring
+     - The bias units at w = 64, l = 2 (sixteen times the committed gate area), and each ring stage, the ring's feed and its nfet diode at four times the width with a MIM capacitor of four times the area, as four committed stages in parallel
+     - Resolution 0.068 °C at ff_hot. Wanted terms -1.23e-3 (ss_cold) and -1.53e-3 /K (ff_hot), own-term errors 6.31 and 3.63 °C. tt not run
+
+A third trial, with attempt 3's sinks and the pfet diode, feed and stage sources also at l = 16, stopped at ss_cold and 125 °C, where the last 20 periods still drifted by 2.1e-4 after three tries, and was not run further.
+
+Every means of quietening the ring's copies that was tried also moved the ring's curvature by more than the inaccuracy budget. The period depends on the drain-voltage dependence of the weak-inversion copies (the committed ring's period moves by -2.06 a volt of rail at ff_hot), and a longer copy removes most of it, while a wider bias unit at the same current sits deeper in weak inversion and changes the output current's shape. Scaling the parallel ring's noise shares by hand puts attempt 2's bias with the parallel ring at about 0.11 °C at ff_hot. That combination was not run. The resolution row therefore waits on a ring whose period does not depend on its copies' drain voltages, the same change that section 6 names for inaccuracy, after which the copies can be given gate area without moving the curve.
