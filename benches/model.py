@@ -77,11 +77,14 @@ FIRST_RING = 4.5e-6
 FIRST_RAMP = 88e-6
 SCOUT_PERIODS = 3
 
-# Time step limits of the ring runs. Runs at 6 ns left the halves of 20
-# periods 1.2e-4 apart at tt and 55 C, where 4 ns kept them within 4e-5. A
-# ring whose halves still differ is run again for longer at half the step,
-# because its periods can scatter with the step as well as drift.
-FINE_STEPS = (4e-9, 2e-9, 1e-9)
+# Time step limits of the ring runs, in steps a period, so that every ring
+# is read to the same relative accuracy. At tt and 25 C, 340 steps a period
+# (4 ns) read the period 6e-5 above a run at 1 ns, and 171 steps (8 ns) 3e-4
+# above; runs at 185 steps a period left the halves of 20 periods 1.2e-4
+# apart at tt and 55 C. A ring whose halves still differ is run again for
+# longer at half the step, because its periods can scatter with the step as
+# well as drift.
+FINE_STEPS_PER_PERIOD = (340, 680, 1360)
 COARSE_STEP = 20e-9
 
 # Share of the ring period spent in pull-up and in pull-down ramps. Both
@@ -374,7 +377,7 @@ def ring_run(folder, temp, supply, vref, expected=None, tag=""):
         expected = float(np.mean(np.diff(edges))) if edges.size > 1 else FIRST_RING
 
     def attempt(stop, trial):
-        waves, time, node, level = node_wave(stop, FINE_STEPS[trial])
+        waves, time, node, level = node_wave(stop, expected / FINE_STEPS_PER_PERIOD[trial])
         try:
             period, first, last = periods.settled_period(time, node, level, RING_PERIODS, RING_HALVES, RING_SPREAD)
         except WaveformError as error:

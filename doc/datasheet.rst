@@ -343,4 +343,4 @@ The window core (35,106 µm²) and the comparator (4,174 µm², two are used) ar
 
 ngspice holds res_xhigh_po flat over temperature, so every testbench scales the resistor lengths to the kit's coefficient at its corner and temperature (``oneslope/tempco.py``). The plain decks in benches/ run alone without that scaling, which moves their figures only at the ends of the temperature range. ngspice gives the res_xhigh_po body no thermal noise, so the model adds 4kT/R of R_b and R_w by hand. ngspice has no periodic noise analysis, so the resolution is an estimate from ``.noise`` at the operating point, averaged over the conversion from 1 Hz up.
 
-The model's ring runs take each period from the first timing node's crossings over the last 20 periods of the run, with a relative tolerance of 1e-4 and a step limit of 4 ns, and a run counts only when the two halves of those periods agree within 1e-4 and every period lies within 1 % of their mean. The noise estimate holds the bias, the rail, the ring's own bias network and one ring stage, whose pull-up and pull-down currents are each weighted by half of the period and added as correlated, which overstates the stage's own devices.
+The model's ring runs take each period from the first timing node's crossings over the last 20 periods of the run, with a relative tolerance of 1e-4 and a step limit of 1/340 of the expected period (4 ns at tt and 25 °C), and a run counts only when the two halves of those periods agree within 1e-4 and every period lies within 1 % of their mean. The noise estimate holds the bias, the rail, the ring's own bias network and one ring stage, whose pull-up and pull-down currents are each weighted by half of the period and added as correlated, which overstates the stage's own devices.

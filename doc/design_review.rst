@@ -159,7 +159,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R29
      - The model's ring runs read ten periods after a fixed 12 µs and checked nothing. A trial ring read a 62 ns period, and another's charge per period jumped 2.5 % between temperatures.
      - serious
-     - Each ring run reads its last 20 periods from the waveform and fails unless the halves agree within 1e-4 and every period lies within 1 % of the mean. A run that misses is repeated twice, each time 1.5 times longer at half the step limit (4, 2 and 1 ns), because a ring's periods can scatter with the step as well as drift. The runs use a relative tolerance of 1e-4, because at the default tolerance the halves of a settled ring differed by more than 1e-4 (doc/failures.rst, 8.6). Each ring run prints its settling time.
+     - Each ring run reads its last 20 periods from the waveform and fails unless the halves agree within 1e-4 and every period lies within 1 % of the mean. A run that misses is repeated twice, each time 1.5 times longer at half the step limit (1/340, 1/680 and 1/1360 of the expected period), because a ring's periods can scatter with the step as well as drift. The runs use a relative tolerance of 1e-4, because at the default tolerance the halves of a settled ring differed by more than 1e-4 (doc/failures.rst, 8.6). Each ring run prints its settling time.
      - ``tests/test_periods.py``: a ring whose period drifts by 1.5e-3 and a ring with one stray period fail, a settled ring gives its period.
    * - R30
      - The resolution row has no samples, so the ff_hot nominal die gates it, whose ratio slopes 0.118 a kelvin above 85 °C. A steeper ratio gains at most 1.1 times there.

@@ -204,7 +204,7 @@ The figures in each section come from the testbench of that block, run through `
    The model's ring runs took their period from ``meas tran ... when v(lclk)=... rise=1 td=12u`` and the eleventh rise. ngspice returned a first crossing before the delay in two of 24 runs (11.78 µs for ff_hot sample 1 at 125 °C and 11.17 µs for the ff_hot nominal die at -10 °C), so those periods read 3.6 and 7.3 % long, and the first of them made the 22.1 °C of the inaccuracy row. Fix: every period and ramp of the model is taken from the waveform's crossings by ``oneslope/periods.py``. The plain decks and the current bench that keep a delayed measure print an error, which fails their bench, when its crossing lies before the delay. In the first clean-clone sign-off after that, the discharge bench's ring period deck at tt, 125 °C and 1.62 V read its eleventh crossing after 25 µs at 32.02 µs and its first at 33.60 µs, a negative period, which its own check caught. That deck now saves its clock, and ``benches/discharge.py`` takes the ten periods after 25 µs from it; the same point then read 0.70 µs and 2.16 ring cycles.
 
 8.6 Clock edges between time points
-   With the waveform read directly, the periods of the buffered clock ``lclk`` at tt and 55 °C scattered by up to 10 ns from one period to the next: at the ring runs' 10 ns time step ngspice stepped over each clock edge in a single step, so an interpolated crossing could lie anywhere in it. Read on the first timing node, whose ramps are slow, the scatter fell to 2.5 ns, still 0.2 % of the period, and the halves of 20 periods differed by 6e-4. At the default relative tolerance the period itself moved by 7e-4 between step limits of 2 and 1 ns. Fix: the ring runs read the first timing node, with a relative tolerance of 1e-4 and a step limit of 4 ns, where the halves agreed within 4e-5 and the period within 1e-5 of a 1 ns run. The old reading also moved the typical die's inaccuracy, from 1.45 to 1.85 °C, because its ratio at 55 °C had read 0.09 % low.
+   With the waveform read directly, the periods of the buffered clock ``lclk`` at tt and 55 °C scattered by up to 10 ns from one period to the next: at the ring runs' 10 ns time step ngspice stepped over each clock edge in a single step, so an interpolated crossing could lie anywhere in it. Read on the first timing node, whose ramps are slow, the scatter fell to 2.5 ns, still 0.2 % of the period, and the halves of 20 periods differed by 6e-4. At the default relative tolerance the period itself moved by 7e-4 between step limits of 2 and 1 ns. Fix: the ring runs read the first timing node, with a relative tolerance of 1e-4 and a step limit of 4 ns, where the halves agreed within 4e-5 and the period within 1e-5 of a 1 ns run. The step limit was later made 1/340 of the expected period, the same 4 ns at tt and 25 °C, so that slow rings are not run at a needlessly fine step and fast ones are read to the same relative accuracy. The old reading also moved the typical die's inaccuracy, from 1.45 to 1.85 °C, because its ratio at 55 °C had read 0.09 % low.
 
 8.7 A false operating point in the ring and window runs
    The false point of 8.4 is not limited to the noise deck. In a copy of the model's ring deck on the committed circuits at ff and 35 °C, and in plain operating points at several other temperatures, gmin stepping landed on a point with the bias core's resistor node and mirror gate near -0.8 V and about 60 µA in the core. With a bias core of wider pair units it gave a 74 ns ring period at ff_hot and -5 °C, and the 62 ns period of tt sample 1 in the third inaccuracy attempt (runs/attempts.rst) looks like the same point; that run was not repeated. A trial with a resistor-fed ring rail and a regular-threshold pull-up switch in the ring met a third such point at tt sample 2 and -5 °C, with the rail at -1.92 V and an 8 ns period. Fix: every ring and window run of the model saves the core's resistor node, and every ring run its rail, and is repeated with the other stepping when either leaves the range from ground to the supply. It fails when both steppings leave it.

@@ -217,7 +217,7 @@ The estimate holds the ring's bias network and one stage. The runs are ``signoff
 
 The row stays missed and pending after three attempts on the redesign, with the committed bias. In the clean-clone sign-off of runs/cpu.rst, on the rail of inaccuracy attempt 2, it read 0.183 °C at tt, 0.152 °C at ss_cold and 0.213 °C at ff_hot, where the steeper ratio of that rail (0.293 a kelvin at 125 °C, against 0.116) lowers the noise in degrees. The bias core's diode and output copy carry 0.49 and 0.20 of the noise power at 10 Hz at ff_hot, and the ring's nfet diode and current source 0.19 and 0.08.
 
-Two further trials on copies, after attempt 3, asked whether less length or more width would keep the curve. Both were run with ``ONESLOPE_MODEL_RUNS=curve`` at the three nominal dies, and the second also with the full bench at ff_hot.
+Three further trials on copies, after attempt 3, asked whether less length or more width would keep the curve. Each was run with ``ONESLOPE_MODEL_RUNS=curve`` at the nominal dies, and the last two also with the full bench at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +229,12 @@ Two further trials on copies, after attempt 3, asked whether less length or more
      - The committed bias, with ``xndiode`` at w = 0.84, l = 8 and ``xbot`` at w = 2, l = 8 (four times the gate area)
      - Wanted terms -1.50e-3 (tt), -1.13e-3 (ss_cold) and -1.50e-3 /K (ff_hot), own-term errors 1.29, 1.91 and 0.88 °C. Resolution not run
    * - Parallel ring
-     - The bias units at w = 64, l = 2 (sixteen times the committed gate area), and each ring stage, the ring's feed and its nfet diode at four times the width with a MIM capacitor of four times the area, as four committed stages in parallel
+     - The bias units at w = 64, l = 2 (sixteen times the committed gate area), and each ring stage, the ring's feed and its nfet diode at four times the width with a MIM capacitor of four times the area, meant as four committed stages in parallel
      - Resolution 0.068 °C at ff_hot. Wanted terms -1.23e-3 (ss_cold) and -1.53e-3 /K (ff_hot), own-term errors 6.31 and 3.63 °C. tt not run
+   * - Parallel ring, attempt 2's bias
+     - The bias of attempt 2 (units at w = 16, l = 2), with the parallel ring above
+     - Resolution 0.104 °C at ff_hot (the ring's own devices 0.23 of the noise power at 10 Hz, the bias core's diode and copy 0.51 and 0.22). Wanted terms -9.18e-4 (tt), -7.1e-4 (ss_cold) and -1.15e-3 /K (ff_hot), own-term errors 1.88, 2.43 and 1.19 °C. The ss_cold term is taken from the rounded figures that the sign-off printed, because its run folder was emptied by the next run
 
-A third trial, with attempt 3's sinks and the pfet diode, feed and stage sources also at l = 16, stopped at ss_cold and 125 °C, where the last 20 periods still drifted by 2.1e-4 after three tries, and was not run further.
+A fourth trial, with attempt 3's sinks and the pfet diode, feed and stage sources also at l = 16, stopped at ss_cold and 125 °C, where the last 20 periods still drifted by 2.1e-4 after three tries, and was not run further.
 
-Every means of quietening the ring's copies that was tried also moved the ring's curvature by more than the inaccuracy budget. The period depends on the drain-voltage dependence of the weak-inversion copies (the committed ring's period moves by -2.06 a volt of rail at ff_hot), and a longer copy removes most of it, while a wider bias unit at the same current sits deeper in weak inversion and changes the output current's shape. Scaling the parallel ring's noise shares by hand puts attempt 2's bias with the parallel ring at about 0.11 °C at ff_hot. That combination was not run. The resolution row therefore waits on a ring whose period does not depend on its copies' drain voltages, the same change that section 6 names for inaccuracy, after which the copies can be given gate area without moving the curve.
+Every means of quietening the ring's copies that was tried also moved the ring's curvature by more than the inaccuracy budget. The period depends on the drain-voltage dependence of the weak-inversion copies (the committed ring's period moves by -2.06 a volt of rail at ff_hot), and a longer copy removes most of it, while a wider bias unit at the same current sits deeper in weak inversion and changes the output current's shape. The parallel ring ran 19 % faster than the committed one at ss_cold and -40 °C, where four committed stages in parallel would run at the same speed, so it was not the copy that it was meant to be. A MIM capacitor of four times the area has only twice the perimeter, and the wire loads stayed, which may account for it; this was not checked. The resolution row therefore waits on a ring whose period does not depend on its copies' drain voltages, the same change that section 6 names for inaccuracy, after which the copies can be given gate area without moving the curve.
