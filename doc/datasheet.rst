@@ -123,7 +123,7 @@ After vdd reaches its level, the window current at ss_cold, -40 °C and 1.62 V t
 5. Characteristics
 ==================
 
-The specification's rows are listed below with their limits and figures, all from ``make test`` in the clean-clone sign-off of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period" and the one before it (runs/cpu.rst). Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
+The specification's rows are listed below with their limits and figures, all from ``make test`` in the clean-clone sign-off of commit "Limit the model's ring steps to a fixed share of the expected period, and record three further noise trials" (runs/cpu.rst). Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +172,8 @@ The specification's rows are listed below with their limits and figures, all fro
      - transistors, gate-level logic
    * - Model ratio against a conversion
      - 0.5 %
-     - 0.430 %
-     - 0.070 %
+     - 0.437 %
+     - 0.063 %
      - ss_cold
      - model against transistors
    * - Code error of a conversion, typical

@@ -188,7 +188,7 @@ The attempts below count from 1 again, for the redesign of the ring, its rail an
      - Nominal dies want -2.03e-3, -1.75e-3 and -2.15e-3 /K (tt, ss_cold, ff_hot), with own-term errors of 1.93, 4.52 and 0.61 °C. Without that bias, the same ring read own-term errors of 0.91 °C at tt and 1.64 °C at ff_hot, and its ss_cold run met a false operating point of the rail (doc/failures.rst, 8.7).
      - The switch removes the leak but moves the pull-up trip point with the regular pfet's threshold, which bends the curve at ss_cold. Missed.
 
-The design of attempt 2 is adopted, with the bias of the committed design (resolution attempt 2 was not adopted). In the clean-clone sign-off of runs/cpu.rst, on all 18 dies at the term of -8.844e-4 /K, it read tt 1.35 to 3.03 °C, ss_cold 2.11 to 2.79 °C and ff_hot 0.62 to 3.69 °C, worst at ff_hot sample 1, against 8.94 °C for the design before it. The row stays missed and pending. The three attempts point at the same cause: the charge that the ring's stage delivers in one period depends on its own devices' thresholds, by a different amount at each mismatch sample, because the pull-up and pull-down currents differ by 30 to 50 % and the trip points do not cancel. A ring whose two edges see equal currents from strong-inversion copies and a common trip point, without the steered ring's current cost and detector supply, is the next design to try.
+The design of attempt 2 is adopted, with the bias of the committed design (resolution attempt 2 was not adopted). In the latest clean-clone sign-off of runs/cpu.rst, on all 18 dies at the term of -8.844e-4 /K, it read tt 1.36 to 3.03 °C, ss_cold 2.07 to 2.79 °C and ff_hot 0.62 to 3.69 °C, worst at ff_hot sample 1, against 8.94 °C for the design before it. The row stays missed and pending. The three attempts point at the same cause: the charge that the ring's stage delivers in one period depends on its own devices' thresholds, by a different amount at each mismatch sample, because the pull-up and pull-down currents differ by 30 to 50 % and the trip points do not cancel. A ring whose two edges see equal currents from strong-inversion copies and a common trip point, without the steered ring's current cost and detector supply, is the next design to try.
 
 7. resolution, ring redesign
 ============================

@@ -5,6 +5,85 @@ Bench CPU times
 Latest record
 =============
 
+The times below are from ``bash .ci/run`` with an empty HOME and ``CI=true`` on a clean clone of commit "Limit the model's ring steps to a fixed share of the expected period, and record three further noise trials", on 8 cores, with each sign-off at ``-j 8``. The three 128-period conversions of ``runs/conversions.rst`` were running and were held stopped (SIGSTOP) for the whole run, so nothing else ran on the machine. The run passed (exit 0) in 34.0 minutes of wall time and 208 CPU-minutes (user and system time of ``/usr/bin/time``), still past the 30 minutes and 150 CPU-minutes set for it. Its last lines were SIGNOFF OPEN for oneslope, open only on the inaccuracy and resolution rows of ``signoff/pending``, and SIGNOFF PASS for window_cmp and window_osc_core. The faults check caught all three oneslope faults in 106 s and the window core's one.
+
+Against the run below, the model bench fell from 124.6 to 91.6 minutes. Its ring runs now limit the step to 1/340 of the expected period instead of 4 ns, which coarsens the slow rings and refines the fast ones, and a ring or window run that starts on a false operating point stops at its first time point (doc/failures.rst, 8.10). The worst figures moved by at most 0.002 °C in inaccuracy (3.6933 to 3.6921 °C) and resolution (0.21299 to 0.21252 °C), single dies' inaccuracy by up to 0.043 °C, and the worst model agreement from 0.430 to 0.437 %. Every other row printed the same figure. The model, conversion and supply benches still take two thirds of the CPU time, and the budget is not met. Every bench's ``minutes`` stays at least three times its slowest run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - Total (min)
+     - Slowest run (min)
+     - Slowest at
+     - minutes
+   * - oneslope, model
+     - 18
+     - 91.6
+     - 8.98
+     - ff_hot
+     - 40
+   * - oneslope, conversion
+     - 7
+     - 28.0
+     - 6.38
+     - ff_hot, 125 °C
+     - 35
+   * - oneslope, supply
+     - 6
+     - 25.1
+     - 7.12
+     - ff_hot, 125 °C
+     - 40
+   * - oneslope, agreement
+     - 3
+     - 14.8
+     - 7.13
+     - ff_hot
+     - 35
+   * - oneslope, window_vref
+     - 16
+     - 10.7
+     - 0.76
+     - ff_hot, 1.62 V
+     - 8
+   * - oneslope, window_tb
+     - 12
+     - 7.7
+     - 0.82
+     - ff_hot, 125 °C, 1.62 V
+     - 8
+   * - oneslope, current
+     - 1
+     - 6.3
+     - 6.27
+     - tt
+     - 50
+   * - oneslope, flow
+     - 1
+     - 2.9
+     - 2.86
+     - one run
+     - 25
+   * - oneslope, ripple
+     - 1
+     - 2.3
+     - 2.32
+     - tt
+     - 20
+   * - oneslope, rail_loop, bias_startup, window_loop
+     - 18
+     - 0.9
+     - 0.08
+     - tt, -40 °C (rail_loop)
+     - 3
+
+Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one single-threaded run on a loaded machine. The logic bench took under 0.1 minutes.
+
+Record before the step limit in periods
+=======================================
+
 The times below are from ``bash .ci/run`` with an empty HOME and ``CI=true`` on a clean clone of commit "List the missed model rows and the conversions not run again on the new rail", on 8 cores, with each sign-off at ``-j 8`` and nothing else running. ``.ci/run`` now runs ``make convert`` before ``make test``. The whole run took 37.7 minutes of wall time and 230 CPU-minutes (user and system time of ``/usr/bin/time``), past the 30 minutes and 150 CPU-minutes set for it. It ended in SIGNOFF FAIL for oneslope, because the discharge bench read a negative ring period at tt, 125 °C and 1.62 V (doc/failures.rst, 8.5), and every other item failed only where ``signoff/pending`` lists it. window_cmp and window_osc_core ended in SIGNOFF PASS, and the faults check caught all three oneslope faults in 126 s.
 
 The model bench is the first cause of the missed budget: 110 CPU-minutes over its 18 runs, against 35 in the record below, because its ring runs now read 20 settled periods at a 4 ns step limit and a relative tolerance of 1e-4 (design review, R29). The other benches ran 1.2 to 1.5 times slower each than in the record below, with the same number of runs. A second clean-clone run, of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period", with nothing else running, passed: exit 0, SIGNOFF OPEN for oneslope with only the inaccuracy and resolution rows open, SIGNOFF PASS for window_cmp and window_osc_core, and the faults check caught all three oneslope faults in 125 s. It took 41.2 minutes of wall time and 259 CPU-minutes, again past the budget. Its slowest runs were model 12.68 minutes (tt, sample 3, 124.6 over 18 runs), supply 8.72, agreement 7.96 and conversion 7.70, so the model bench's ``minutes`` went from 30 to 40, and every bench's ``minutes`` is at least three times its slowest run in either run.

@@ -83,7 +83,7 @@ The project needs the `signoff` command, the project's sign-off tool, which is i
 
 ## 4. Results
 
-Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `.ci/run` (`make convert`, then `make test`) on clean clones of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period" and the one before it (runs/cpu.rst). The last lines of the first were SIGNOFF OPEN for oneslope, with only the items of `signoff/pending` open, and SIGNOFF PASS for the two drawn blocks.
+Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `.ci/run` (`make convert`, then `make test`) on a clean clone of commit "Limit the model's ring steps to a fixed share of the expected period, and record three further noise trials" (runs/cpu.rst), whose row figures outside the model and agreement benches are the same as in the two clean-clone runs before it. Its last lines were SIGNOFF OPEN for oneslope, with only the items of `signoff/pending` open, and SIGNOFF PASS for the two drawn blocks.
 
 | Figure                                     | Value                                                   | Bench, corner                   |
 |--------------------------------------------|---------------------------------------------------------|---------------------------------|
@@ -101,9 +101,9 @@ Every figure below is taken with the resistor temperature coefficient restored. 
 | Comparator delay and rising threshold      | 235 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF   | cmp_tb, window_cmp.toml         |
 | Logic testbench and reset test             | 0 failures in 153 checks, 0 unknown outputs             | logic                           |
 | Routed logic                               | setup slack 7.7 ns, hold slack 0.15 ns, 0 violations    | flow                            |
-| Inaccuracy after trim, M = 128             | 3.69 °C worst, ff_hot sample 1; 1.35 to 3.03 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
+| Inaccuracy after trim, M = 128             | 3.69 °C worst, ff_hot sample 1; 1.36 to 3.03 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
 | Resolution at M = 128                      | 0.213 °C rms at ff_hot, 0.183 at tt (limit 0.1 °C, missed, noise estimate) | model, every corner |
-| Model ratio against a conversion           | 0.430 % worst, ss_cold (limit 0.5 %)                    | agreement, every corner         |
+| Model ratio against a conversion           | 0.437 % worst, ss_cold (limit 0.5 %)                    | agreement, every corner         |
 
 The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator 4,174 µm².
 
