@@ -4,6 +4,63 @@ Conversions at M = 128
 
 Full 128-period whole-circuit conversions are too long for CI. ``make conversions`` runs one at each corner's own temperature (tt at 27 °C, ss_cold at -40 °C, ff_hot at 125 °C), one core each, with ``benches/steps.py --periods 128``: the conversion bench's deck (``benches/conversion.spice``) with sel at 11, a ceiling of 45 µs plus 128 ramps of 84 µs with 10 % on top (11.9 ms), the resistor coefficient restored and the window core and comparator extracted. Its figures are those of the conversion bench's post step (code, code_error, ratio from the waveforms, ring frequency, mean ramp, conversion time) and ``cpu_min``, the user and system time of the run's ngspice, which the operating system reports to ``steps.py``.
 
+The first section below holds the runs on the present ring rail, whose input current comes from a resistor on the rail. The sections after it are of the rail before it.
+
+Runs on the circuits of commit "Stop ring and window runs that start on a false operating point, and record the third resolution attempt on the redesigned ring"
+================================================================================================================================================================
+
+The three runs were started at once with ``make conversions`` (``-j 3``). They were held stopped (SIGSTOP) for the 34 minutes of the clean-clone sign-off of ``runs/cpu.rst`` and ran beside lighter work for the rest. The tt and ss_cold runs simulated to their ``done``, and the bench's post step printed the figures below. The ff_hot run had used 179 CPU-minutes and had not reached ``done`` when it had to be stopped, so ff_hot is still pending for these circuits.
+
+The table below gives the figures of the two finished runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 °C
+     - ss_cold, -40 °C
+   * - code
+     - 5251
+     - 2849
+   * - code_error (counts)
+     - 0
+     - 0
+   * - ring edges counted in the waveforms
+     - 5251
+     - 2849
+   * - ratio from the waveforms
+     - 41.005
+     - 22.234
+   * - model bench ratio at that temperature
+     - 40.743 (40.341 at 25 °C plus 2 K of its slope, 0.2007 /K)
+     - 22.078
+   * - ring frequency
+     - 738.7 kHz
+     - 263.7 kHz
+   * - mean ramp
+     - 55.51 µs
+     - 84.32 µs
+   * - ramp start, trip offset, ramp gap
+     - 0.60 mV, 1.65 mV, 4.89 ns
+     - 0.45 mV, 1.65 mV, 5.33 ns
+   * - conversion time, from the release to done
+     - 7.118 ms
+     - 10.830 ms
+   * - model bench conversion time at M = 128
+     - 7.096 ms (25 °C)
+     - 10.752 ms
+   * - time points in the waveforms
+     - 639 026
+     - 692 480
+   * - CPU time (``cpu_min``)
+     - 158.1 min
+     - 103.2 min
+
+Each code equals the ring edges that its own waveforms show, so code_error_128 is 0 at both corners. The ratios from the waveforms are 0.64 % (tt) and 0.71 % (ss_cold) above the model bench's ratios from the clean-clone sign-off of ``runs/cpu.rst``. That sign-off's ``agreement`` runs at M = 2 read 0.40 % and 0.44 %. The conversion times are within 0.8 % of the model's.
+
+Runs on the rail before the resistor-fed input
+==============================================
+
 The runs below are of the ring rail before its input current came from a resistor on the rail. They were not run again on the present rail, because the three take 1.4 to 2.0 CPU-hours each, and the item stands in ``signoff/pending``. On the present rail the same make target was started once and failed at once, because the derived 128-period deck reached the kit include by a path relative to its own folder; ``benches/steps.py`` now gives that include its full path. Started again after that fix, the runs were stopped after about 20 minutes to free the machine for a bias trial, and were not run to their end.
 
 Runs on the circuits of commit "Judge the trim term check by the model bench's own output alone, and record the bias-copy deck's false operating point"
