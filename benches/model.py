@@ -147,7 +147,8 @@ RING = """* model: ring period
 .control
 set num_threads=1
 save v(xring.n1) i(vsupply) i(vbias) v(rail) v(xbias.src)
-{guard}
+stop when v(xbias.src) < 0
+stop when v(rail) < 0
 tran 10n {stop} 0 {tmax}
 wrdata ring.txt v(xring.n1) i(vsupply) i(vbias) v(rail) v(xbias.src)
 .endc
@@ -164,7 +165,7 @@ WINDOW = """* model: window ramp
 .control
 set num_threads=1
 save v(trip_a) v(rst_a) i(vsupply) v(xbias.src)
-{guard}
+stop when v(xbias.src) < 0
 tran 20n {stop}
 wrdata window.txt v(trip_a) v(rst_a) i(vsupply) v(xbias.src)
 .endc
@@ -260,21 +261,13 @@ class SteppingRange(ModelBenchError):
 # A run that meets it is repeated with the other stepping.
 STEPPING = {"gmin": "", "source": ".option gminsteps=0"}
 
-# A false operating point of the bias core (its resistor node below ground)
-# or of the ring's rail steps the transient in fractions of a nanosecond, so
-# that one run at tt and -5 C took eleven CPU-minutes before the range check
-# of core_run rejected it (doc/failures.rst, 8.10). The transient stops at
-# its first time point instead, and core_run repeats it with the other
-# stepping.
-GUARD = {"ring": "stop when v(xbias.src) < 0\nstop when v(rail) < 0", "window": "stop when v(xbias.src) < 0"}
 
 
 def deck(template, folder, temp, supply, vref, parks, stop=0.0, stepping="gmin", **fields):
     common = COMMON.format(header=folder / f"header_{temp:+.0f}.spice", netlist=folder / f"cells_{temp:+.0f}.spice",
                            kit=kit.cell_spice(), root=ROOT, supply=supply, vref=vref)
     park_lines = "".join(PARK.format(name=node, node=node) for node in parks)
-    guard = GUARD["ring"] if template is RING else GUARD["window"]
-    return template.format(common=common, parks=park_lines, supply=supply, half=supply / 2, guard=guard,
+    return template.format(common=common, parks=park_lines, supply=supply, half=supply / 2,
                            stop=f"{stop * 1e6:.2f}u", homotopy=STEPPING[stepping],
                            reset_a=f"pwl(0 {supply} {RELEASE} {supply} {RELEASE + 2e-9} 0)"
                            if template is WINDOW else supply, **fields)
@@ -329,6 +322,9 @@ def core_run(folder, name, template, temp, supply, vref, parks, stop, stepping, 
     bounded = ["core"] + [wave for wave in names if wave == "rail"]
     for choice in (stepping, "source" if stepping == "gmin" else "gmin"):
         run, _ = stepped(folder, name, template, temp, supply, vref, parks, [], stop, choice, **fields)
+        # A false operating point steps the transient in fractions of a
+        # nanosecond (doc/failures.rst, 8.10), so the decks stop it at its
+        # first time point and it is repeated here with the other stepping.
         if "condition met: stop" in (run / "run.log").read_text():
             outside = ["core or rail"]
             continue
