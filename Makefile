@@ -152,15 +152,27 @@ pytest: venv extract
 logic-test:
 	$(MAKE) -C logic test
 
-# The drawn blocks' configurations are short, so they run first.
+# The drawn blocks' configurations are short, so they run beside the whole
+# IP's, two runs each, with their output kept in build/ and printed after
+# it. The target fails if any of them fails.
 CORES   := $(shell nproc)
-ORDERED := $(filter-out signoff/oneslope.toml,$(CONFIGS)) $(filter signoff/oneslope.toml,$(CONFIGS))
+DRAWN_CONFIGS := $(filter-out signoff/oneslope.toml,$(CONFIGS))
 
 signoff: venv logic layout
-	@for config in $(ORDERED); do \
+	@mkdir -p build; failed=0; pids=""; \
+	for config in $(DRAWN_CONFIGS); do \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j 2 $$config \
+			> build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run signoff/oneslope.toml"; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(CORES) signoff/oneslope.toml || failed=1; \
+	set -- $$pids; \
+	for config in $(DRAWN_CONFIGS); do \
+		wait $$1 || failed=1; shift; \
 		echo "== signoff run $$config"; \
-		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(CORES) $$config || exit 1; \
-	done
+		cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "== signoff/pending"

@@ -12,6 +12,7 @@ decks give their ratio at the same corner, temperature, supply and VREF.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,13 +45,20 @@ def main():
     temp = tempco.temperature(header_text)
 
     netlist, header, defined = scaled.scaled_netlist(folder)
-    converted = conversion_ratio(folder, netlist, header, defined)
 
     # The model decks read their header and netlist by temperature.
     (folder / f"header_{temp:+.0f}.spice").write_text(header_text)
     (folder / f"cells_{temp:+.0f}.spice").write_text(netlist.read_text())
-    ring = blocks.ring_run(folder, temp, supply, vref)[0]
-    ramp = blocks.window_run(folder, temp, supply, vref, blocks.FIRST_RAMP)[0]
+
+    # The conversion and the model's ring and window runs are independent
+    # single-threaded ngspice runs, each in its own folder, so they run side
+    # by side: the conversion is the longest, and this bench is among the
+    # last that the sign-off starts.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        conversion = pool.submit(conversion_ratio, folder, netlist, header, defined)
+        ring = blocks.ring_run(folder, temp, supply, vref)[0]
+        ramp = blocks.window_run(folder, temp, supply, vref, blocks.FIRST_RAMP)[0]
+        converted = conversion.result()
     modelled = ramp / ring
 
     print(f"ratio_conversion = {converted:.5f}")

@@ -55,6 +55,14 @@ TEMPS = (-40.0, -5.0, 25.0, 55.0, 85.0, 125.0)
 SUPPLIES = (1.62, 1.98)
 REFERENCES = (0.45, 0.55)
 
+# The nominal die's ring runs at the two VREF values, for the rail
+# sensitivity at the corner's temperature, and its ring and window runs at
+# 25 C for the supply and VREF sensitivities. None stands for the corner's
+# own supply or VREF.
+RAIL_POINTS = (("_rail_low", REFERENCES[0]), ("_rail_high", REFERENCES[1]))
+SENSITIVITY_POINTS = (("_vdd_low", SUPPLIES[0], None), ("_vdd_high", SUPPLIES[1], None),
+                      ("_vref_low", None, REFERENCES[0]), ("_vref_high", None, REFERENCES[1]))
+
 # Each ring run reads its last 20 periods, which must have settled: the
 # means of their halves within 1e-4 and every period within 1 % of the mean.
 # A run that has not settled is repeated with twice the time.
@@ -473,6 +481,12 @@ def label(temp):
     return f"{'m' if temp < 0 else 'p'}{abs(temp):.0f}"
 
 
+def ratio_point(folder, temp, supply, vref, ring_guess, ramp_guess, tag):
+    """Ring-to-window ratio at one supply and VREF, from the nominal point's period and ramp as guesses."""
+    period = ring_run(folder, temp, supply, vref, ring_guess, tag)[0]
+    return window_run(folder, temp, supply, vref, ramp_guess, tag)[0] / period
+
+
 def block_pair(folder, temp, supply, vref):
     """The ring and window runs at one temperature, from the first guesses."""
     period, _, _, rail, settle = ring_run(folder, temp, supply, vref)
@@ -596,7 +610,16 @@ def main():
     # Noise at the corner's temperature, nominal die only
     # The resolution row has no samples, so the mismatch samples skip the
     # noise and rail sensitivity runs.
+    # The nominal die's rail and sensitivity runs need only the periods and
+    # ramps above, and each has its own folder, so they run side by side
+    # while the noise runs go on here.
+    side = ThreadPoolExecutor(max_workers=len(RAIL_POINTS) + len(SENSITIVITY_POINTS)) if nominal else None
     if nominal:
+        rail_points = {tag: side.submit(ring_run, folder, corner_temp, supply, point_vref, ring[corner_temp], tag)
+                       for tag, point_vref in RAIL_POINTS}
+        ratio_points = {tag: side.submit(ratio_point, folder, 25.0, point_supply or supply, point_vref or vref,
+                                         ring[25.0], ramp[25.0], tag)
+                        for tag, point_supply, point_vref in SENSITIVITY_POINTS}
         freq, ring_density, rb_mv = ring_noise(folder, corner_temp, supply, vref, ring[corner_temp])
         run, (rail_mv,) = stepped(folder, "rail_noise", RAIL_NOISE, corner_temp, supply, vref,
                                   ["ibias_ota", "ibias_cmp_a", "ibias_cmp_b"], ["rail_mv"])
@@ -609,8 +632,7 @@ def main():
 
         # The rail follows VREF, so the ring's period against VREF gives its rail
         # sensitivity.
-        low = ring_run(folder, corner_temp, supply, REFERENCES[0], ring[corner_temp], "_rail_low")[0]
-        high = ring_run(folder, corner_temp, supply, REFERENCES[1], ring[corner_temp], "_rail_high")[0]
+        low, high = (rail_points[tag].result()[0] for tag, _ in RAIL_POINTS)
         rail_sensitivity = np.log(low / high) / (REFERENCES[1] - REFERENCES[0])
         print(f"ring_rail_sensitivity_per_v = {rail_sensitivity:.4f}")
 
@@ -645,12 +667,8 @@ def main():
 
     # Supply and VREF at 25 C, nominal die only
     if nominal:
-        ratios = {}
-        for tag, point_supply, point_vref in (("_vdd_low", SUPPLIES[0], vref), ("_vdd_high", SUPPLIES[1], vref),
-                                             ("_vref_low", supply, REFERENCES[0]),
-                                             ("_vref_high", supply, REFERENCES[1])):
-            period = ring_run(folder, 25.0, point_supply, point_vref, ring[25.0], tag)[0]
-            ratios[tag] = window_run(folder, 25.0, point_supply, point_vref, ramp[25.0], tag)[0] / period
+        ratios = {tag: future.result() for tag, future in ratio_points.items()}
+        side.shutdown()
         vdd_c = model.sensitivity_c(curve, 25.0, ratios["_vdd_low"], ratios["_vdd_high"],
                                     SUPPLIES[1] - SUPPLIES[0])
         vref_c = model.sensitivity_c(curve, 25.0, ratios["_vref_low"], ratios["_vref_high"],
