@@ -90,7 +90,7 @@ The code is registered when the M-th ramp trips, and ``done`` rises at the same 
 4.2 Longest conversion
 ----------------------
 
-A host must time out on ``done``, because a stopped ring gives no edge at all. The table below gives the longest conversion that the model found, from the accepted request to ``done``, at ss_cold and -40 °C over the nominal die and five mismatch samples, and a time-out 25 % above it (model bench in the clean-clone sign-off of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period" and the one before it (runs/cpu.rst)).
+A host must time out on ``done``, because a stopped ring gives no edge at all. The table below gives the longest conversion that the model found, from the accepted request to ``done``, at ss_cold and -40 °C over the nominal die and five mismatch samples, and a time-out 25 % above it (model bench in the clean-clone sign-off of commit "Run the drawn blocks' sign-offs beside the whole IP's, and the nominal model die's side runs and the agreement bench's two halves side by side" (runs/cpu.rst), whose four longest conversions, all at sample 1, are the same as in the sign-off of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period").
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ After vdd reaches its level, the window current at ss_cold, -40 °C and 1.62 V t
 5. Characteristics
 ==================
 
-The specification's rows are listed below with their limits and figures, all from ``make test`` in the clean-clone sign-off of commit "Limit the model's ring steps to a fixed share of the expected period, and record three further noise trials" (runs/cpu.rst). Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
+The specification's rows are listed below with their limits and figures, all from ``make test`` in the clean-clone sign-off of commit "Run the drawn blocks' sign-offs beside the whole IP's, and the nominal model die's side runs and the agreement bench's two halves side by side" (runs/cpu.rst), whose row figures are all the same as in the clean-clone sign-off before it. Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
 
 .. list-table::
    :header-rows: 1

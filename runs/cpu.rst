@@ -5,6 +5,99 @@ Bench CPU times
 Latest record
 =============
 
+The times below are from ``bash .ci/run`` with an empty HOME and ``CI=true`` on a clean clone of commit "Run the drawn blocks' sign-offs beside the whole IP's, and the nominal model die's side runs and the agreement bench's two halves side by side", on 8 cores, with the whole IP's sign-off at ``-j 8`` and the two drawn blocks' sign-offs beside it at ``-j 2`` each. The 128-period conversion at ff_hot of ``runs/conversions.rst`` ran beside it at the lowest priority (``nice 19``), so it took a core only where the run left one idle; its time is not in the figures below. The run passed (exit 0) in 22.4 minutes of wall time and 147.1 CPU-minutes (8,769 s user and 55 s system time of ``/usr/bin/time``), within the 30 minutes and 150 CPU-minutes set for it. Its last lines were SIGNOFF OPEN for oneslope, open only on the inaccuracy and resolution rows of ``signoff/pending``, and SIGNOFF PASS for window_cmp and window_osc_core. The whole IP's spec check took 1,078 s and its faults check caught all three faults in 95 s. Every row printed the same figure as in the run below.
+
+The commit changes only what runs at once (see "Where the time goes" below), not what is simulated, so it can lower the wall time but not the CPU time. Against the run below, the wall time fell from 34.0 to 22.4 minutes: the drawn blocks' sign-offs, which took about 3 minutes before the whole IP's, now run beside it, and the whole IP's spec check took 18.0 minutes against 26.8. The CPU time fell from 208 to 147 minutes, and that fall is not the commit's doing. Single runs of the same decks took from 7 % more wall time (the supply bench, which starts first and now shares the machine with the drawn blocks' sign-offs) to 37 % less (the model bench's mismatch samples, 2.8 to 3.4 minutes against 3.8 to 5.2) than in the run below, with eight or more runs at once in both. The cause was not found. The machine is a virtual one whose speed has changed from day to day before (the 128-period conversion at tt took 112 and 158 CPU-minutes for nearly the same deck and number of time points on two days, ``runs/conversions.rst``), so a run on a slower day can miss the 150 CPU-minutes again. Every bench's ``minutes`` stays at least three times its slowest run here and in the run below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - Total (min)
+     - Slowest run (min)
+     - Slowest at
+     - minutes
+   * - oneslope, model
+     - 18
+     - 59.1
+     - 5.17
+     - ff_hot
+     - 40
+   * - oneslope, supply
+     - 6
+     - 23.5
+     - 6.12
+     - ff_hot, 125 °C
+     - 40
+   * - oneslope, conversion
+     - 7
+     - 20.5
+     - 4.50
+     - ff_hot, 125 °C
+     - 35
+   * - oneslope, agreement
+     - 3
+     - 9.2
+     - 4.12
+     - ff_hot
+     - 35
+   * - oneslope, window_vref
+     - 16
+     - 8.8
+     - 0.78
+     - tt, sample 1
+     - 8
+   * - oneslope, window_tb
+     - 12
+     - 5.3
+     - 0.52
+     - ff_hot, 125 °C, 1.98 V
+     - 8
+   * - oneslope, current
+     - 1
+     - 5.0
+     - 5.04
+     - tt
+     - 50
+   * - oneslope, ripple
+     - 1
+     - 2.4
+     - 2.42
+     - tt
+     - 20
+   * - oneslope, flow
+     - 1
+     - 2.1
+     - 2.05
+     - one run
+     - 25
+   * - oneslope, rail_loop, bias_startup, window_loop
+     - 18
+     - 0.8
+     - 0.07
+     - ff_hot, -40 °C (rail_loop)
+     - 3
+
+Each run's time is taken from its run folder, from the first file written to the last, so it is the wall time of one run on a loaded machine; the model's nominal dies and the agreement bench now run two to seven ngspice processes at once, so their times are shorter than their CPU time. The logic bench took under 0.1 minutes. The window_cmp spec check took 189 s and the window_osc_core one 15 s, both while the whole IP's ran.
+
+Where the time goes, and options measured
+=========================================
+
+The runs below were made on copies of the decks of the clean-clone run of commit "Limit the model's ring steps to a fixed share of the expected period, and record three further noise trials", on this machine, one ngspice process a deck, with the sign-off's own ``.spiceinit``. None of the options is adopted: each either saves too little to meet the budget or reads the ring less accurately.
+
+- **A ring run's cost follows the ring's edges, not its step limit.** The model's ring run at tt and 25 °C took 23.9 s of transient time for 13,470 time points and 54,714 Newton iterations, 18.6 s of it in loading the devices. With the step limit at 1/170 of the period instead of 1/340 it took 7,801 time points but 31.7 s of CPU time against 29.9 s, because each larger step needs more iterations. The solver makes no difference (KLU 27.5 s, Sparse 27.8 s).
+- **Relative tolerance 1e-3 in the ring runs.** The 24 ring runs of four dies (tt, ss_cold, ff_hot and ff_hot sample 1, six temperatures each) took 14 to 25 s of transient time each, 16.3 s against 23.9 s at tt and 25 °C, and their settled periods moved by -1.55e-4 to +3.7e-5 from the sign-off's own. Against runs at a relative tolerance of 1e-5 and a quarter of the step limit, four of them (ss_cold at -40 and 25 °C, tt at -40 °C, ff_hot at 25 °C) read +2.2e-5 to +6.7e-5 long at the sign-off's 1e-4, and -8.9e-5 to +6.3e-5 at 1e-3: the error's spread over temperature, which the trim does not remove, grows about three times. The saving would be about 20 of the 208 CPU-minutes.
+- **Relative tolerance 1e-3 in the window runs.** Nine window runs (three dies, -40, 25 and 125 °C) took from 10 % less to 2 % more time, and their ramps moved by +3.3e-5 to +5.0e-4.
+- **Device bypass** (``.option bypass=1``) ran the ring at tt and 25 °C in 23.0 s against 29.9 s, but the halves of its last 20 periods differed by 2.2e-2: the settling check rejects it.
+- **The whole circuit at ff_hot and 125 °C.** 60 µs of the 128-period conversion deck took 195 s at ff_hot and 125 °C against 78 s at tt and 27 °C: 165 time points a microsecond against 90, 11.6 Newton iterations a time point against 8.2, and 30 % of the steps rejected against 19 %. The ring alone at that corner takes 4.3 iterations a point with 6 % rejected and the window 2.3, so the extra cost is the faster ring's edges and the edges that it drives through the counter, its outputs and their buffers. That is the load the benches must carry.
+- **The schedule.** The sign-off starts the runs of its benches in the order of its rows, eight at a time. In the run of the record before this one, the last of them (agreement at ff_hot, 7.1 minutes, a conversion and then the model's ring and window runs one after another) started at 19.7 minutes and ended 3 minutes after every other run. The agreement bench now runs its conversion beside the model's two runs, the model bench runs the nominal dies' rail and sensitivity runs beside their noise runs, and the Makefile runs the two drawn blocks' sign-offs beside the whole IP's. Each of these changes what runs at once, not what is run: the figures of the model bench at tt and of the agreement bench at ff_hot, run both ways, were the same to the last printed digit.
+
+Meeting 150 CPU-minutes would take about 60 fewer, more than a quarter of what the run simulates. The model bench alone takes 92 of them for 18 dies at six temperatures each, which the inaccuracy row's five samples a corner set. Two parts of the run repeat a simulation: the agreement bench's three conversions are the same decks at the same points as three of the conversion bench's seven, and ``make convert`` runs the conversion at tt and 27 °C once more before ``make test`` (together about 16 CPU-minutes), because each bench reads only its own run folder. The model's sensitivity runs on the three nominal dies (about 11 CPU-minutes) serve design review R19 and are not a row's. Every other run is one that a row asks for.
+
+Record before the side-by-side runs
+===================================
+
 The times below are from ``bash .ci/run`` with an empty HOME and ``CI=true`` on a clean clone of commit "Limit the model's ring steps to a fixed share of the expected period, and record three further noise trials", on 8 cores, with each sign-off at ``-j 8``. The three 128-period conversions of ``runs/conversions.rst`` were running and were held stopped (SIGSTOP) for the whole run, so nothing else ran on the machine. The run passed (exit 0) in 34.0 minutes of wall time and 208 CPU-minutes (user and system time of ``/usr/bin/time``), still past the 30 minutes and 150 CPU-minutes set for it. Its last lines were SIGNOFF OPEN for oneslope, open only on the inaccuracy and resolution rows of ``signoff/pending``, and SIGNOFF PASS for window_cmp and window_osc_core. The faults check caught all three oneslope faults in 106 s and the window core's one.
 
 Against the run below, the model bench fell from 124.6 to 91.6 minutes. Its ring runs now limit the step to 1/340 of the expected period instead of 4 ns, which coarsens the slow rings and refines the fast ones, and a ring or window run that starts on a false operating point stops at its first time point (doc/failures.rst, 8.10). The worst figures moved by at most 0.002 °C in inaccuracy (3.6933 to 3.6921 °C) and resolution (0.21299 to 0.21252 °C), single dies' inaccuracy by up to 0.043 °C, and the worst model agreement from 0.430 to 0.437 %. Every other row printed the same figure. The model, conversion and supply benches still take two thirds of the CPU time, and the budget is not met. Every bench's ``minutes`` stays at least three times its slowest run here.

@@ -83,7 +83,7 @@ The project needs the `signoff` command, the project's sign-off tool, which is i
 
 ## 4. Results
 
-Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `.ci/run` (`make convert`, then `make test`) on a clean clone of commit "Limit the model's ring steps to a fixed share of the expected period, and record three further noise trials" (runs/cpu.rst), whose row figures outside the model and agreement benches are the same as in the two clean-clone runs before it. Its last lines were SIGNOFF OPEN for oneslope, with only the items of `signoff/pending` open, and SIGNOFF PASS for the two drawn blocks.
+Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `.ci/run` (`make convert`, then `make test`) on a clean clone of commit "Run the drawn blocks' sign-offs beside the whole IP's, and the nominal model die's side runs and the agreement bench's two halves side by side" (runs/cpu.rst, 22.4 minutes and 147 CPU-minutes on 8 cores), whose row figures are all the same as in the clean-clone run before it. Its last lines were SIGNOFF OPEN for oneslope, with only the items of `signoff/pending` open, and SIGNOFF PASS for the two drawn blocks.
 
 | Figure                                     | Value                                                   | Bench, corner                   |
 |--------------------------------------------|---------------------------------------------------------|---------------------------------|
