@@ -87,7 +87,7 @@ Where the time goes, and options measured
 The runs below were made on copies of the decks of the clean-clone run of commit "Limit the model's ring steps to a fixed share of the expected period, and record three further noise trials", on this machine, one ngspice process a deck, with the sign-off's own ``.spiceinit``. None of the options is adopted: each either saves too little to meet the budget or reads the ring less accurately.
 
 - **A ring run's cost follows the ring's edges, not its step limit.** The model's ring run at tt and 25 °C took 23.9 s of transient time for 13,470 time points and 54,714 Newton iterations, 18.6 s of it in loading the devices. With the step limit at 1/170 of the period instead of 1/340 it took 7,801 time points but 31.7 s of CPU time against 29.9 s, because each larger step needs more iterations. The solver makes no difference (KLU 27.5 s, Sparse 27.8 s).
-- **Relative tolerance 1e-3 in the ring runs.** The 24 ring runs of four dies (tt, ss_cold, ff_hot and ff_hot sample 1, six temperatures each) took 14 to 25 s of transient time each, 16.3 s against 23.9 s at tt and 25 °C, and their settled periods moved by -1.55e-4 to +3.7e-5 from the sign-off's own. Against runs at a relative tolerance of 1e-5 and a quarter of the step limit, four of them (ss_cold at -40 and 25 °C, tt at -40 °C, ff_hot at 25 °C) read +2.2e-5 to +6.7e-5 long at the sign-off's 1e-4, and -8.9e-5 to +6.3e-5 at 1e-3: the error's spread over temperature, which the trim does not remove, grows about three times. The saving would be about 20 of the 208 CPU-minutes.
+- **Relative tolerance 1e-3 in the ring runs.** The 24 ring runs of four dies (tt, ss_cold, ff_hot and ff_hot sample 1, six temperatures each) took 14 to 25 s of transient time each, 16.3 s against 23.9 s at tt and 25 °C, and their settled periods moved by -1.55e-4 to +3.7e-5 from the sign-off's own. Against runs at a relative tolerance of 1e-5 and a quarter of the step limit, four of them (ss_cold at -40 and 25 °C, tt at -40 °C, ff_hot at 25 °C) read +2.2e-5 to +6.7e-5 long at the sign-off's 1e-4, and -8.9e-5 to +6.3e-5 at 1e-3: the error's spread over temperature, which the trim does not remove, grows about three times. The saving would be about 20 of the 208 CPU-minutes. At 1e-3 with half the step limit (1/680 of the period) the same four read -3.2e-5 to +1.3e-5 from the reference, but took 24 to 32 s of transient time, 1.6 to 1.8 times as long as at 1/340, which gives back the saving.
 - **Relative tolerance 1e-3 in the window runs.** Nine window runs (three dies, -40, 25 and 125 °C) took from 10 % less to 2 % more time, and their ramps moved by +3.3e-5 to +5.0e-4.
 - **Device bypass** (``.option bypass=1``) ran the ring at tt and 25 °C in 23.0 s against 29.9 s, but the halves of its last 20 periods differed by 2.2e-2: the settling check rejects it.
 - **The whole circuit at ff_hot and 125 °C.** 60 µs of the 128-period conversion deck took 195 s at ff_hot and 125 °C against 78 s at tt and 27 °C: 165 time points a microsecond against 90, 11.6 Newton iterations a time point against 8.2, and 30 % of the steps rejected against 19 %. The ring alone at that corner takes 4.3 iterations a point with 6 % rejected and the window 2.3, so the extra cost is the faster ring's edges and the edges that it drives through the counter, its outputs and their buffers. That is the load the benches must carry.
