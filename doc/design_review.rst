@@ -134,7 +134,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R24
      - 180 CPU-minutes for this work would leave too little of 260 for the model, agreement and faults that follow.
      - serious
-     - The sign-off was held to 150 CPU-minutes and 30 minutes of wall time on 8 cores before the model (132 and 22.3 measured). With the model, agreement, flow and faults three clean-clone runs took 236, 256 and 290 CPU-minutes and 34.8, 39.0 and 46.3 minutes, and with the model fault built the latest took 214 CPU-minutes and 41.2 minutes with one core taken by another run, so the 260 CPU-minutes held but the 40 minutes of wall time were missed by 1.2 minutes. The model run takes 3.8 to 5.9 CPU-minutes there, not 2, and the model fault's check added two model runs in series (about 9.5 minutes of wall time). With that check cut to the ring and window runs, one worker a temperature, a clean-clone run with nothing else running took 124 CPU-minutes and 18.1 minutes, its faults check 65 s, on a day when the same commands ran about twice as fast as in the runs before; closed.
+     - The sign-off was held to 150 CPU-minutes and 30 minutes of wall time on 8 cores before the model (132 and 22.3 measured). With the model, agreement, flow and faults three clean-clone runs took 236, 256 and 290 CPU-minutes and 34.8, 39.0 and 46.3 minutes, and with the model fault built the latest took 214 CPU-minutes and 41.2 minutes with one core taken by another run, so the 260 CPU-minutes held but the 40 minutes of wall time were missed by 1.2 minutes. The model run takes 3.8 to 5.9 CPU-minutes there, not 2, and the model fault's check added two model runs in series (about 9.5 minutes of wall time). With that check cut to the ring and window runs, one worker a temperature, a clean-clone run with nothing else running took 124 CPU-minutes and 18.1 minutes, its faults check 65 s, on a day when the same commands ran about twice as fast as in the runs before; closed. With the ring redesign's 20-period settled readings the runs grew to 208 CPU-minutes and 34.0 minutes; with the drawn blocks' sign-offs and the longest benches' independent runs side by side, the latest clean-clone run took 147 CPU-minutes and 22.4 minutes, on a day when single runs went 7 % slower to 37 % faster than in the run before (runs/cpu.rst).
      - ``runs/cpu.rst`` from a clean clone, after each of the two steps.
    * - R25
      - With the coefficient restored, the ss_cold ramp at -40 °C is about 79 µs, past the slots of ``window_vref`` and the stop of ``window_tb``, and the slowest ring is near 0.28 MHz.
