@@ -111,7 +111,7 @@ A host must time out on ``done``, because a stopped ring gives no edge at all. T
      - 11.2 ms
      - 14 ms
 
-Whole-circuit transistor conversions at M = 128 (runs/conversions.rst), on the ring rail before its present input current, took 10.83 ms from the release to ``done`` at ss_cold and -40 °C on the nominal die, against 10.75 ms from the model at the same point, so the time-out of 14 ms holds 29 % above it; at tt and 27 °C they took 7.12 ms and at ff_hot and 125 °C 4.36 ms, each with its code equal to the ring edges counted in its own waveforms.
+Whole-circuit transistor conversions at M = 128 on the present ring rail (runs/conversions.rst) took 10.83 ms from the release to ``done`` at ss_cold and -40 °C on the nominal die, against 10.75 ms from the model at the same point, so the time-out of 14 ms holds 29 % above it; at tt and 27 °C they took 7.12 ms and at ff_hot and 125 °C 4.36 ms, each with its code equal to the ring edges counted in its own waveforms.
 
 With VREF at 0 V at ss_cold and -40 °C the ring stops, no request is taken, ``done`` stays low and both capacitors stay discharged. At 125 °C the ring keeps running and the conversion ends at once with code 2 (runs/vref_zero.rst).
 

@@ -9,9 +9,9 @@ The first section below holds the runs on the present ring rail, whose input cur
 Runs on the circuits of commit "Stop ring and window runs that start on a false operating point, and record the third resolution attempt on the redesigned ring"
 ================================================================================================================================================================
 
-The three runs were started at once with ``make conversions`` (``-j 3``). They were held stopped (SIGSTOP) for the 34 minutes of the clean-clone sign-off of ``runs/cpu.rst`` and ran beside lighter work for the rest. The tt and ss_cold runs simulated to their ``done``, and the bench's post step printed the figures below. The ff_hot run had used 179 CPU-minutes and had not reached ``done`` when it had to be stopped, so ff_hot is still pending for these circuits.
+The three runs were started at once with ``make conversions`` (``-j 3``). They were held stopped (SIGSTOP) for the 34 minutes of a clean-clone sign-off of ``runs/cpu.rst`` and ran beside lighter work for the rest. The tt and ss_cold runs simulated to their ``done``, and the bench's post step printed the figures below. The ff_hot run had used 179 CPU-minutes without reaching ``done`` when it had to be stopped. It was run again alone, as ``signoff sim runs/conversions.toml conversion_128 --corner ff_hot``, on a clone of commit "Write the model decks' false-point stops into the deck templates", whose circuits, logic, conversion deck and bench scripts are those of this section's commit. It ran beside lighter work, and at the lowest priority (``nice 19``) for the 22 minutes of the latest clean-clone sign-off of ``runs/cpu.rst``, and simulated to its ``done``.
 
-The table below gives the figures of the two finished runs.
+The table below gives the figures of the three runs.
 
 .. list-table::
    :header-rows: 1
@@ -19,44 +19,57 @@ The table below gives the figures of the two finished runs.
    * - Figure
      - tt, 27 °C
      - ss_cold, -40 °C
+     - ff_hot, 125 °C
    * - code
      - 5251
      - 2849
+     - 9438
    * - code_error (counts)
+     - 0
      - 0
      - 0
    * - ring edges counted in the waveforms
      - 5251
      - 2849
+     - 9438
    * - ratio from the waveforms
      - 41.005
      - 22.234
+     - 73.708
    * - model bench ratio at that temperature
      - 40.743 (40.341 at 25 °C plus 2 K of its slope, 0.2007 /K)
      - 22.078
+     - 73.799
    * - ring frequency
      - 738.7 kHz
      - 263.7 kHz
+     - 2164.4 kHz
    * - mean ramp
      - 55.51 µs
      - 84.32 µs
+     - 34.05 µs
    * - ramp start, trip offset, ramp gap
      - 0.60 mV, 1.65 mV, 4.89 ns
      - 0.45 mV, 1.65 mV, 5.33 ns
+     - 0.98 mV, 1.70 mV, 4.60 ns
    * - conversion time, from the release to done
      - 7.118 ms
      - 10.830 ms
+     - 4.364 ms
    * - model bench conversion time at M = 128
      - 7.096 ms (25 °C)
      - 10.752 ms
+     - 4.325 ms
    * - time points in the waveforms
-     - 639 026
-     - 692 480
+     - 639 025
+     - 692 479
+     - 748 877
    * - CPU time (``cpu_min``)
      - 158.1 min
      - 103.2 min
+     - 243.1 min
 
-Each code equals the ring edges that its own waveforms show, so code_error_128 is 0 at both corners. The ratios from the waveforms are 0.64 % (tt) and 0.71 % (ss_cold) above the model bench's ratios from the clean-clone sign-off of ``runs/cpu.rst``. That sign-off's ``agreement`` runs at M = 2 read 0.40 % and 0.44 %. The conversion times are within 0.8 % of the model's.
+Each code equals the ring edges that its own waveforms show, so code_error_128 is 0 at all three corners. The ratios from the waveforms are 0.64 % (tt) and 0.71 % (ss_cold) above and 0.12 % (ff_hot) below the model bench's ratios from the clean-clone sign-offs of ``runs/cpu.rst``, which gave the same model ratios in its two latest runs. Those sign-offs' ``agreement`` runs at M = 2 read 0.40, 0.44 and 0.39 %. The conversion times are within 0.9 % of the model's. The time points are the lines of each run's waveform file less its header. The ff_hot run took 243 CPU-minutes against 117.6 on the rail before: the whole circuit at ff_hot and 125 °C takes more Newton iterations a time point and rejects more steps than at tt (``runs/cpu.rst``, "Where the time goes").
 
 Runs on the rail before the resistor-fed input
 ==============================================

@@ -111,6 +111,6 @@ The drawn blocks are shown below. Each is signed off in its own configuration (s
 
 ![comparator](doc/window_cmp.png)
 
-The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. `signoff/pending` lists what is not met or not built: the inaccuracy and resolution rows, which are missed after the attempts of the ring redesign (runs/attempts.rst, Sections 6 and 7), and the 128-period transistor conversion at ff_hot, which was stopped unfinished on the present ring rail (runs/conversions.rst records the tt and ss_cold ones, both with code_error 0). The ring's own currents are in runs/ring.rst, the transistor steps of finding R1 in runs/steps.rst and the conversions with VREF at 0 V in runs/vref_zero.rst. The design failures are in doc/failures.rst and the design review in doc/design_review.rst.
+The crossings of the corners are recorded in runs/crossings.rst, and what the restored coefficient moved in runs/tempco.rst. `signoff/pending` lists what is not met or not built: the inaccuracy and resolution rows, which are missed after the attempts of the ring redesign (runs/attempts.rst, Sections 6 and 7). The 128-period transistor conversions on the present ring rail, one at each corner's own temperature, are recorded in runs/conversions.rst, all three with code_error 0. The ring's own currents are in runs/ring.rst, the transistor steps of finding R1 in runs/steps.rst and the conversions with VREF at 0 V in runs/vref_zero.rst. The design failures are in doc/failures.rst and the design review in doc/design_review.rst.
 
 The ring rail's input device carries a current set by a resistor from the rail, which leaves the rail's departure from its 25 to 85 °C line within 0.38 to 0.51 % at -40 °C over every corner and sample measured, against 1.19 to 1.54 % with a copy of the PTAT current. It draws about 0.51 µA at tt and 25 °C, 73 nA more than before (a transient of the bias, rail and ring, outside the sign-off).
