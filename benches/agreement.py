@@ -54,7 +54,7 @@ def main():
     # single-threaded ngspice runs, each in its own folder, so they run side
     # by side: the conversion is the longest, and this bench is among the
     # last that the sign-off starts.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         conversion = pool.submit(conversion_ratio, folder, netlist, header, defined)
         ring = blocks.ring_run(folder, temp, supply, vref)[0]
         ramp = blocks.window_run(folder, temp, supply, vref, blocks.FIRST_RAMP)[0]
