@@ -8,7 +8,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all kit FORCE venv logic layout extract pictures plots convert curvature curvature-check vref-zero steps conversions crossings test pytest logic-test signoff pending clean
+.PHONY: all kit FORCE venv logic layout extract pictures plots convert curvature curvature-check vref-zero steps conversions ripple-sweep crossings test pytest logic-test signoff pending clean
 
 all: test
 
@@ -129,6 +129,16 @@ steps: venv logic layout
 conversions: venv logic layout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim runs/conversions.toml conversion_128 -j 3 \
 		--out build/conversions
+
+# -----------------------------------------------------------------------------
+# Supply ripple at every phase, outside CI
+# -----------------------------------------------------------------------------
+# The ripple bench's sweep of the ripple phase against the trips, one core a
+# run, a few CPU-hours. Recorded in runs/ripple.rst, whose worst delay the
+# ripple bench runs in CI.
+
+ripple-sweep: venv logic layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim runs/ripple.toml ripple_sweep --out build/ripple_sweep
 
 # -----------------------------------------------------------------------------
 # Crossing runs, outside CI

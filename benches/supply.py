@@ -1,7 +1,7 @@
 # =============================================================================
-# supply.py            ratio error over supply and under supply ripple
+# supply.py            ratio error over the supply range
 # =============================================================================
-"""Ring-to-window ratio of one ramp at several supply conditions.
+"""Ring-to-window ratio of one ramp at 1.62, 1.80 and 1.98 V.
 
 The netlist's res_xhigh_po bodies are scaled to the run's temperature.
 
@@ -12,9 +12,6 @@ Power-up itself is the bias start-up bench's and the conversion bench's. The rat
 period inside it, and its relative change, times the absolute temperature,
 is the temperature error, because the code is proportional to absolute
 temperature.
-
-    supply.py supply    1.62, 1.80 and 1.98 V, prints error_c
-    supply.py ripple    with and without a 100 mV, 1 MHz square ripple, prints shift_c
 """
 
 import os
@@ -49,10 +46,9 @@ DECK = """* supply: ring-to-window ratio of one ramp
 .include {root}/circuits/window_osc.spice
 .include {root}/circuits/oneslope_afe.spice
 
-.param vsup={vdd} ripple=0
+.param vsup={vdd}
 vsupply supply 0 {{vsup}}
-vripple supply ripple_top pulse({{-ripple/2}} {{ripple/2}} 0 2n 2n 498n 1u)
-rsupply ripple_top vdd 1
+rsupply supply vdd 1
 vsource vref_in 0 {vref}
 rref    vref_in vref 10k
 xafe vdd 0 vref rst_a rst_b clk cmp_a cmp_b oneslope_afe
@@ -86,7 +82,6 @@ save v(lclk) v(rst_a) v(cmp_a)
 """
 
 RUN = """alterparam vsup={supply}
-alterparam ripple={ripple}
 reset
 stop when v(cmp_a) > {trip_level} when time > {armed}
 tran 20n {stop}
@@ -109,24 +104,21 @@ def main(mode):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    if mode == "supply":
-        points = [(f"vdd_{round(100 * supply)}", supply, 0.0) for supply in (1.62, 1.80, 1.98)]
-    elif mode == "ripple":
-        points = [("clean", vdd, 0.0), ("ripple", vdd, 0.1)]
-    else:
+    if mode != "supply":
         raise ValueError(f"unknown mode {mode!r}")
+    points = [(f"vdd_{round(100 * supply)}", supply) for supply in (1.62, 1.80, 1.98)]
 
     # Each point is its own single-threaded ngspice run in its own folder.
     # The points of one run go one after another, because the sign-off
     # already runs the six corners and temperatures side by side.
     netlist, _, _ = scaled.scaled_netlist(folder)
-    for name, supply, ripple in points:
+    for name, supply in points:
         run = folder / name
         run.mkdir(exist_ok=True)
         deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
                            kit=scaled.kit.cell_spice(), root=ROOT, vdd=vdd, vref=float(os.environ["SIGNOFF_VREF"]),
                            release=RELEASE, release_end=RELEASE + 2e-9,
-                           runs=RUN.format(name=name, supply=supply, ripple=ripple, stop=STOP,
+                           runs=RUN.format(name=name, supply=supply, stop=STOP,
                                            trip_level=0.9 * supply, armed=RELEASE + 1e-6))
         (run / "run.sp").write_text(deck)
         with open(run / "run.log", "w") as log:
@@ -135,16 +127,12 @@ def main(mode):
         if result.returncode != 0:
             raise RuntimeError(f"{name}: ngspice exited with {result.returncode}, see {name}/run.log")
 
-    ratios = {name: ratio_of(folder / name / f"{name}.txt", supply) for name, supply, _ in points}
+    ratios = {name: ratio_of(folder / name / f"{name}.txt", supply) for name, supply in points}
     for name, ratio in ratios.items():
         print(f"ratio_{name} = {ratio:.5f}")
     values = list(ratios.values())
-    if mode == "supply":
-        spread = (max(values) - min(values)) / values[1]
-        print(f"error_c = {kelvin * spread:.4f}")
-    else:
-        shift = abs(ratios["ripple"] - ratios["clean"]) / ratios["clean"]
-        print(f"shift_c = {kelvin * shift:.4f}")
+    spread = (max(values) - min(values)) / values[1]
+    print(f"error_c = {kelvin * spread:.4f}")
 
 
 if __name__ == "__main__":

@@ -142,9 +142,9 @@ The specification's rows are listed below with their limits and figures, all fro
      - transistors
    * - Ripple shift, 100 mV at 1 MHz
      - 0.3 °C
-     - 0.187 °C
-     - 0.113 °C
-     - tt
+     - 0.394 °C
+     - -0.094 °C
+     - tt, at the worst of 32 ripple delays (runs/ripple.rst)
      - transistors
    * - Ramp change, VREF 0.45 to 0.55 V
      - 1 %

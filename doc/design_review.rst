@@ -5,7 +5,7 @@ oneslope design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification added findings R12 to R14. A review of the first landed design added R15 to R20, a second reading of the work that followed it added R21 to R25, and a review of the ring's redesign added R26 to R31. Each finding below gives its failing case, its severity, the fix and the test or run that covers it. A run that is not built yet is stated as such, and its item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification added findings R12 to R14. A review of the first landed design added R15 to R20, a second reading of the work that followed it added R21 to R25, a review of the ring's redesign added R26 to R31, and a sweep of the supply ripple's phase added R42. Each finding below gives its failing case, its severity, the fix and the test or run that covers it. A run that is not built yet is stated as such, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +171,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious
      - Every period and ramp of the model comes from the waveform's crossings through ``oneslope/periods.py``. The plain decks and the current bench that keep a ``td`` measure fail when its crossing lies before the delay. The recorded attempts' figures were recomputed.
      - The tests of R29, the ring runs' printed settling, and ``runs/attempts.rst``.
+   * - R42
+     - One ramp at one ripple phase missed the worst phase, which shifted a whole conversion at M = 2 by 0.394 °C.
+     - serious
+     - Phase sweep.
+     - ``make ripple-sweep`` (runs/ripple.rst); CI runs its worst delay.

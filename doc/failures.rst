@@ -159,6 +159,9 @@ The figures in each section come from the testbench of that block, run through `
 5.14 Both steppings out of range in the model's window run
    In the model bench, the window run at ss_cold, mismatch sample 5 and 25 °C met the same res_xhigh_po range error with source stepping that ``window_vref`` met with gmin stepping. Each model run that meets it is now repeated with the other stepping, which found the operating point in every model run at every corner and sample.
 
+5.15 Ripple at one phase
+   The ripple bench read one ramp at the single phase that its ripple, starting at time 0, and its release at 20 µs gave, and it read 0.187 °C. Over a whole conversion the shift swings from -0.314 to +0.394 °C with the ripple's delay, because the trips of both ramps move with the phase of the last edges before them. The ripple bench (``benches/ripple.py``) now runs whole conversions at M = 2, and ``make ripple-sweep`` sweeps the delay over the period, with finer delays where the shift is largest and where it changes fastest, and runs the worst delay again at half the step limit. CI runs the worst delay that the sweep found.
+
 6. Window core and comparator layout
 ====================================
 

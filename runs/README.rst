@@ -23,6 +23,10 @@ This folder keeps the recorded results of runs that are too long or too early fo
      - configuration of those conversions, outside CI
    * - ``ring.rst``
      - the ring's own currents, off currents and node charge at the corners, and its settling time
+   * - ``ripple.rst``
+     - the ripple bench swept over the ripple's delay on whole conversions at M = 2, with the worst delay that CI runs (``make ripple-sweep``)
+   * - ``ripple.toml``
+     - configuration of that sweep, outside CI
    * - ``steps.rst``
      - conversions at M = 8 from 27 to 37 °C in 2 °C steps (``make steps``)
    * - ``steps.toml``

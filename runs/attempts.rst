@@ -7,7 +7,7 @@ Each attempt below names the design state (commit subject), the command that was
 1. ripple_shift
 ===============
 
-The limit is 0.3 °C at tt under a 100 mV peak-to-peak, 1 MHz square ripple with 2 ns edges. The run is ``signoff sim signoff/oneslope.toml ripple --corner tt``.
+The limit is 0.3 °C at tt under a 100 mV peak-to-peak, 1 MHz square ripple with 2 ns edges. Attempts 1 to 3 were judged by the earlier ripple bench, one ramp at a single phase of the ripple, with ``signoff sim signoff/oneslope.toml ripple --corner tt``.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +28,9 @@ The limit is 0.3 °C at tt under a 100 mV peak-to-peak, 1 MHz square ripple with
    * - 3
      - Comparator bias gate decoupled to vdd by 0.8 pF
      - 0.021 °C
-     - The comparator's bias gate lagged each supply edge, so its tail and second-stage currents jumped near the trip. Met.
+     - The comparator's bias gate lagged each supply edge, so its tail and second-stage currents jumped near the trip. Met at that one phase.
 
-The row is met from attempt 3 on.
+The row was met at that one phase from attempt 3 on. The phase sweep of whole conversions at M = 2, ``make ripple-sweep`` (runs/ripple.rst), reads 0.394 °C at its worst delay, so the row is missed.
 
 2. vref_ramp_change
 ===================

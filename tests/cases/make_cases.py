@@ -22,6 +22,35 @@ def square(time, frequency, duty, phase=0.0, low=0.0, high=1.8, edge=2e-9):
     return low + (high - low) * (rising - falling)
 
 
+def toggled(time, moments, start, high=1.8, edge=10e-9):
+    """A logic level that starts at start and toggles at each moment."""
+    value = np.full_like(time, start)
+    level = start
+    for moment in moments:
+        target = high - level
+        value = value + (target - level) * np.clip((time - moment) / edge, 0, 1)
+        level = target
+    return value
+
+
+def conversion(name, release_a, trip_a, release_b, trip_b, done):
+    """Ring clock and control lines of a conversion at M = 2."""
+    time = np.arange(0, 12e-6, 10e-9)
+    columns = {
+        "v(lclk)": square(time, 0.7e6, 0.3, phase=0.25, edge=10e-9),
+        "v(rst_a)": toggled(time, [release_a, trip_a + 0.5e-6], 1.8),
+        "v(rst_b)": toggled(time, [release_b, done], 1.8),
+        "v(cmp_a)": toggled(time, [trip_a, trip_a + 0.6e-6], 0.0),
+        "v(cmp_b)": toggled(time, [trip_b], 0.0),
+        "v(done)": toggled(time, [done], 0.0),
+    }
+    header, data = [], []
+    for vector, value in columns.items():
+        header += ["time", vector]
+        data += [time, value]
+    write(name, data, header=header)
+
+
 def write(name, columns, header=None):
     lines = [BANNER]
     if header:
@@ -44,6 +73,10 @@ def main():
 
     # ring at twice the frequency
     write("ring_1400k.txt", [time, square(time, 1.4e6, 0.5, phase=0.1, edge=10e-9)])
+
+    # conversions at M = 2, the longer ramp first and second
+    conversion("conversion_long_short.txt", 1.0e-6, 7.0e-6, 7.005e-6, 10.0e-6, 11.0e-6)
+    conversion("conversion_short_long.txt", 1.0e-6, 4.0e-6, 4.005e-6, 10.005e-6, 11.0e-6)
 
     # truncated, garbled
     text = (FOLDER / "ring_700k.txt").read_text()

@@ -1,0 +1,158 @@
+===============================
+Supply ripple at every phase
+===============================
+
+The ripple row asks that a 100 mV peak-to-peak, 1 MHz square ripple with 2 ns edges on the supply shift the ratio by at most 0.3 °C at tt. The ripple comes from logic that shares the supply, so its phase against a conversion is arbitrary, and the row holds only if it holds at every phase.
+
+``make ripple-sweep`` runs ``benches/ripple.py sweep`` through ``runs/ripple.toml`` at tt, 27 °C, 1.8 V, with VREF at 0.5 V through 10 kΩ. Each run is a whole-circuit conversion at M = 2 (``sel`` at 00): the bias, rail and ring schematics with their wire loads, the extracted window core and both extracted comparators, the resistor coefficient restored, and oneslope_ctrl (``d_cosim``) driving the pins through kit buffers. The run starts from the operating point with one ring stage input held at ground, ``rst_n`` rises at 2 µs and the request at 10 µs. The ripple is a ``pulse`` source in series with vdd, its rising edges at d + k µs. Every run uses trapezoidal integration, a relative tolerance of 1e-4 and a step limit of 5 ns, one ngspice process a run and eight runs at once.
+
+The ratio is the time from the release of capacitor a to the trip of capacitor b over the mean ring period in between, each read from the run's own waveforms, and the shift is T·Δr/r against the run without ripple at the same step limit (``shift_c``). The sweep runs 20 delays 50 ns apart, then delays 10 ns apart on both sides of the worst of them and across the steepest interval between two of them, and then the worst delay and the clean run again at a step limit of 2.5 ns. Its rows in ``runs/ripple.toml`` are the worst shift (0.3 °C, as the ripple row) and the change of that shift with the halved step (0.01 °C). The ripple bench of ``signoff/oneslope.toml`` runs the clean run and the worst delay of the latest sweep below in CI, as ``WORST`` in ``benches/ripple.py``.
+
+In every run with ripple the ring's edge near 10 µs comes later than in the clean run, so the request is taken one ring period sooner and capacitor a is released at 18.14 µs instead of 19.46 µs. The clean ring's period between its edges at 18.11 and 19.46 µs is 1351.49 ns, against a mean of 1351.48 ns from its release to its last trip, so the ring has settled before either release.
+
+Sweep on the circuits of commit "Give the agreement bench's side run one worker, since it submits one task"
+===========================================================================================================
+
+This sweep ran the bench on the circuits and layouts of that commit. It ran beside a sweep of a changed comparator, first at the same priority and then at the lowest. Each run at 5 ns took 11 to 18 minutes of wall time, except the first eight, which ran mostly at the lowest priority (61 to 67 minutes). Each run at 2.5 ns took 16 to 17 minutes.
+
+The clean ratio is 81.9453, with ramps of 55.126 µs (a) and 55.620 µs (b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay d (ns)
+     - shift_c (°C)
+     - Ramp a longer (ns)
+     - Ramp b longer (ns)
+   * - 0
+     - -0.2623
+     - -80.5
+     - +42.5
+   * - 50
+     - -0.1845
+     - -57.8
+     - +50.5
+   * - 100
+     - -0.0949
+     - -32.9
+     - +59.4
+   * - 150
+     - +0.0019
+     - -8.4
+     - +69.7
+   * - 200
+     - +0.0988
+     - +11.0
+     - +85.0
+   * - 250
+     - +0.1859
+     - +28.9
+     - +104.9
+   * - 300
+     - +0.2940
+     - +42.5
+     - +132.4
+   * - 310
+     - +0.3171
+     - +44.2
+     - +139.3
+   * - 320
+     - +0.3404
+     - +44.5
+     - +147.3
+   * - 330
+     - +0.3619
+     - +44.5
+     - +155.4
+   * - 340
+     - +0.3815
+     - +44.4
+     - +162.6
+   * - 350
+     - +0.3934
+     - +44.2
+     - +167.2
+   * - 360
+     - +0.3945
+     - +43.8
+     - +168.0
+   * - 370
+     - +0.3879
+     - +43.2
+     - +165.9
+   * - 380
+     - +0.3761
+     - +42.5
+     - +162.0
+   * - 390
+     - +0.3600
+     - +41.5
+     - +156.8
+   * - 400
+     - +0.3415
+     - +40.5
+     - +150.3
+   * - 450
+     - +0.2122
+     - +37.0
+     - +103.4
+   * - 500
+     - +0.2054
+     - +43.3
+     - +90.9
+   * - 550
+     - +0.1143
+     - +63.8
+     - +26.2
+   * - 600
+     - +0.1323
+     - +101.5
+     - -4.6
+   * - 610
+     - +0.1465
+     - +109.9
+     - -8.4
+   * - 620
+     - +0.1365
+     - +116.0
+     - -17.7
+   * - 630
+     - +0.0870
+     - +116.9
+     - -36.7
+   * - 640
+     - +0.0080
+     - +112.7
+     - -61.4
+   * - 650
+     - -0.0390
+     - +111.0
+     - -76.8
+   * - 700
+     - -0.1543
+     - +90.5
+     - -97.8
+   * - 750
+     - -0.1620
+     - +62.7
+     - -72.2
+   * - 800
+     - -0.1539
+     - +44.0
+     - -49.9
+   * - 850
+     - -0.2070
+     - -29.8
+     - +5.6
+   * - 900
+     - -0.3046
+     - -85.3
+     - +27.1
+   * - 950
+     - -0.3142
+     - -94.7
+     - +34.9
+
+The worst shift is +0.394 °C at d = 360 ns, where ramp b is 168 ns longer than clean and ramp a 44 ns longer. Over the period the shift runs from -0.314 to +0.394 °C, and from d = 600 to 700 ns it falls by 0.29 °C, by up to 0.079 °C in 10 ns. The shift passes 0.3 °C in magnitude at 12 of the 32 delays, from 310 to 400 ns and at 900 and 950 ns. At 2.5 ns the clean ratio is 81.9504 and the shift at 360 ns 0.3943 °C, a change of 0.0002 °C. Ramp a comes out -95 to +117 ns longer and ramp b -98 to +168 ns.
+
+The sweep printed ``worst_delay_ns = 360.0``, ``shift_c = 0.3945``, ``shift_c_half_step = 0.3943`` and ``step_change_c = 0.0002``, and the row ``ripple_shift_every_phase`` was missed.

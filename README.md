@@ -93,7 +93,7 @@ Every figure below is taken with the resistor temperature coefficient restored. 
 | Ramp, release to trip                      | 55.4 µs at 27 °C                                        | conversion, tt                  |
 | code_error at every corner, -40 and 125 °C | 0 counts                                                | conversion                      |
 | Supply error, 1.62 to 1.98 V               | 0.43 °C worst, at ff_hot and -40 °C (limit 1.5 °C)      | supply, every corner            |
-| Ripple shift                               | 0.187 °C (limit 0.3 °C)                                 | ripple, tt                      |
+| Ripple shift at the worst delay swept      | 0.394 °C at 360 ns, missed (limit 0.3 °C)               | ripple, tt; runs/ripple.rst     |
 | Ramp change for VREF 0.45 to 0.55 V        | 0.68 % worst, ff_hot sample 1 (limit 1 %)               | window_vref, 5 samples a corner |
 | Supply current at 1.8 V, 27 °C             | 4.08 µA                                                 | current, tt                     |
 | Window loop phase margin                   | 71.8° worst (limit 45°)                                 | window_loop, every corner       |
