@@ -47,7 +47,7 @@ STEP_NS = 5.0
 
 # The worst delay of the latest sweep (runs/ripple.rst), run in CI. Every
 # delay is a whole number of ns.
-WORST = (360.0,)
+WORST = (330.0,)
 
 SWEEP_COUNT = 20
 FINE_STEP_NS = 10.0

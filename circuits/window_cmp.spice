@@ -37,6 +37,16 @@ xm2  mirror vref   tail tail sky130_fd_pr__pfet_01v8_lvt w=6    l=4   ad=1.74 as
 xm3  mirror mirror vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 16 um2, trip sigma 2.9 mV with the pair at tt
 xm4  stage1 mirror vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ matched to xm3
 
+* The tail is held by a capacitor to ground, so that a supply edge moves it
+* only slowly. Each edge puts about 0.5 fC on the tail through the tail
+* units' drains and the tail's wiring. On a bare tail the pair passes that
+* kick on to stage1 faster than the load mirror cancels it, and the ripple
+* run of benches/cmp_tb.spice moves the trip by 45 to 67 ns over tt, ss_cold
+* and ff_hot; with the capacitor it moves 11 to 17 ns. Two units, because
+* the kit's MIM generator draws no side over 30 um.
+xtail_cap1 tail vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ about 1.5 pF, 3 pF with its twin
+xtail_cap2 tail vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ twin of xtail_cap1
+
 * --------------------------------------------------------------------------
 * Second stage and output
 * --------------------------------------------------------------------------

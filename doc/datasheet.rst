@@ -142,8 +142,8 @@ The specification's rows are listed below with their limits and figures, all fro
      - transistors
    * - Ripple shift, 100 mV at 1 MHz
      - 0.3 °C
-     - 0.394 °C
-     - -0.094 °C
+     - 0.166 °C
+     - 0.134 °C
      - tt, at the worst of 32 ripple delays (runs/ripple.rst)
      - transistors
    * - Ramp change, VREF 0.45 to 0.55 V
@@ -332,7 +332,7 @@ The three plots are drawn by ``doc/plots.py`` (``make plots``) from the model an
 10. Layout
 ==========
 
-The window core (35,106 µm²) and the comparator (4,174 µm², two are used) are drawn by ``layout/window_core.py`` and signed off with zero DRC errors, a matched LVS and one row on each block alone. The control logic routes on sky130hd with the stock OpenROAD flow.
+The window core (35,106 µm²) and the comparator (6,495 µm², two are used) are drawn by ``layout/window_core.py`` and signed off with zero DRC errors, a matched LVS and one row on each block alone. The control logic routes on sky130hd with the stock OpenROAD flow.
 
 .. image:: window_osc_core.png
 

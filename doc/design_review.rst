@@ -174,5 +174,5 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R42
      - One ramp at one ripple phase missed the worst phase, which shifted a whole conversion at M = 2 by 0.394 °C.
      - serious
-     - Phase sweep.
+     - Phase sweep; 3 pF on each comparator's tail.
      - ``make ripple-sweep`` (runs/ripple.rst); CI runs its worst delay.

@@ -114,6 +114,11 @@ The figures in each section come from the testbench of that block, run through `
 4.10 Pair saturation at the ramp start
    Four ways to keep the pair saturated while the ramp is near 0 V were tried and not kept: a standard-threshold pair has no tail headroom at ss_cold, a 4/20 pair with a wider second stage still draws 186 fF and takes 314 ns, a follower from the first stage to the second varies by 0.25 V over the corners, and a clamp with its gate on the input sits in triode. The smaller pair of 4.7 was taken instead, because it leaves the charge small enough without a new stage.
 
+4.11 Trip under supply ripple at the worst phase
+   Swept over the ripple's phase on a whole conversion at M = 2 (5.15), the ripple row read 0.394 °C at its worst delay (runs/ripple.rst). A supply edge shortly before a trip moved the trip. Each edge put about 0.5 fC on the comparator's tail through the tail units' drains and the tail's wiring (6.4), and on the bare tail node the pair passed that kick on to stage1 faster than its load mirror could cancel it: the ripple run of the comparator bench moved the extracted comparator's trip by 45 to 67 ns over tt, ss_cold and ff_hot. Two 1.5 pF MIM units from the tail to ground turn the kick into a slow common-mode step. The comparator bench's trip now moves 11 to 17 ns, and the row reads 0.166 °C at its worst delay. The comparator's delay at ss_cold rose from 235 to 254 ns and its area from 4,174 to 6,495 µm².
+
+   Under the ripple both ramps still come out up to 80 ns long, and the ring runs about 0.05 % slow, which partly cancels them in the ratio.
+
 5. Benches
 ==========
 

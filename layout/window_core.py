@@ -700,6 +700,7 @@ WINDOW_CMP_DEVICES = {
     "nfet_lvt_w0p42_l12":  mos("nfet_01v8_lvt", 0.42, 12, topc=0, botc=1),
     "nfet_w0p42_l0p5":     mos("nfet_01v8", 0.42, 0.5),
     "cap_decouple":        ("cap_mim_m3_1", {"w": 20, "l": 20}),
+    "cap_tail":            ("cap_mim_m3_1", {"w": 27, "l": 27}),
 }
 
 WINDOW_CMP_BUFFER = "sky130_fd_sc_hd__buf_1"
@@ -724,9 +725,10 @@ def window_cmp(layout):
     # their stubs instead of at the left.
     #
     # The tail, mirror and stage1 follow the supply through any coupling to
-    # vdd or ibias, and 10 fF of each on the tail moved the trip by 80 ns
-    # under 100 mV of supply ripple. Their tracks therefore run first in
-    # each channel, and the supply nets keep one empty track away.
+    # vdd or ibias. Before the tail capacitor, 10 fF more on the tail moved
+    # the trip by a further 50 ns under 100 mV of supply ripple. Their tracks
+    # therefore run first in each channel, and the supply nets keep one empty
+    # track away.
     top = layout.create_cell("window_cmp")
     router = Router(layout, top, order=["tail", "vin", "vref", "stage1", "mirror", "hyst", "stage2", "vss", "ibias",
                                         "vdd", "out"], apart=["vss", "ibias", "vdd", "out"], pitch=CMP_TRACK_PITCH)
@@ -760,8 +762,9 @@ def window_cmp(layout):
         Units("nfet_lvt_w0p42_l12", [("hyst", "mirror", "vss")], "vss"),
     ])
 
-    # bias gate decoupling
-    router.row("window_cmp_cap", [Mim("cap_decouple", "ibias", "vdd")])
+    # bias gate decoupling and tail capacitor
+    router.row("window_cmp_cap", [Mim("cap_tail", "tail", "vss"), Mim("cap_tail", "tail", "vss"),
+                                  Mim("cap_decouple", "ibias", "vdd")])
 
     router.trunks(WINDOW_CMP_LABELS, local=["stage1", "mirror"])
     return top

@@ -7,7 +7,7 @@ Each attempt below names the design state (commit subject), the command that was
 1. ripple_shift
 ===============
 
-The limit is 0.3 °C at tt under a 100 mV peak-to-peak, 1 MHz square ripple with 2 ns edges. Attempts 1 to 3 were judged by the earlier ripple bench, one ramp at a single phase of the ripple, with ``signoff sim signoff/oneslope.toml ripple --corner tt``.
+The limit is 0.3 °C at tt under a 100 mV peak-to-peak, 1 MHz square ripple with 2 ns edges. Attempts 1 to 3 were judged by the earlier ripple bench, one ramp at a single phase of the ripple, with ``signoff sim signoff/oneslope.toml ripple --corner tt``. Attempt 4 is judged by the phase sweep of whole conversions at M = 2, with the resistor coefficient restored and the window core and comparators extracted, ``make ripple-sweep`` (runs/ripple.rst), which read 0.394 °C at its worst delay on the design before attempt 4.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,12 @@ The limit is 0.3 °C at tt under a 100 mV peak-to-peak, 1 MHz square ripple with
      - Comparator bias gate decoupled to vdd by 0.8 pF
      - 0.021 °C
      - The comparator's bias gate lagged each supply edge, so its tail and second-stage currents jumped near the trip. Met at that one phase.
+   * - 4
+     - Hold each comparator's tail to ground by 3 pF, so that the ripple row holds at every phase
+     - 0.166 °C at the worst of 32 delays
+     - An edge shortly before a trip kicked the bare tail, and the pair passed the kick to stage1 ahead of its load mirror. The comparator bench's ripple run moves the trip by 11 to 17 ns, against 45 to 67 ns before. Met at every delay swept.
 
-The row was met at that one phase from attempt 3 on. The phase sweep of whole conversions at M = 2, ``make ripple-sweep`` (runs/ripple.rst), reads 0.394 °C at its worst delay, so the row is missed.
+The row is met from attempt 4 on.
 
 2. vref_ramp_change
 ===================

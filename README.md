@@ -93,19 +93,19 @@ Every figure below is taken with the resistor temperature coefficient restored. 
 | Ramp, release to trip                      | 55.4 µs at 27 °C                                        | conversion, tt                  |
 | code_error at every corner, -40 and 125 °C | 0 counts                                                | conversion                      |
 | Supply error, 1.62 to 1.98 V               | 0.43 °C worst, at ff_hot and -40 °C (limit 1.5 °C)      | supply, every corner            |
-| Ripple shift at the worst delay swept      | 0.394 °C at 360 ns, missed (limit 0.3 °C)               | ripple, tt; runs/ripple.rst     |
+| Ripple shift at the worst delay swept      | 0.166 °C at 330 ns (limit 0.3 °C)                       | ripple, tt; runs/ripple.rst     |
 | Ramp change for VREF 0.45 to 0.55 V        | 0.68 % worst, ff_hot sample 1 (limit 1 %)               | window_vref, 5 samples a corner |
 | Supply current at 1.8 V, 27 °C             | 4.08 µA                                                 | current, tt                     |
 | Window loop phase margin                   | 71.8° worst (limit 45°)                                 | window_loop, every corner       |
 | Ring rail loop phase margin                | 63.2° worst (limit 45°)                                 | rail_loop, every corner         |
-| Comparator delay and rising threshold      | 235 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF   | cmp_tb, window_cmp.toml         |
+| Comparator delay and rising threshold      | 254 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF   | cmp_tb, window_cmp.toml         |
 | Logic testbench and reset test             | 0 failures in 153 checks, 0 unknown outputs             | logic                           |
 | Routed logic                               | setup slack 7.7 ns, hold slack 0.15 ns, 0 violations    | flow                            |
 | Inaccuracy after trim, M = 128             | 3.69 °C worst, ff_hot sample 1; 1.36 to 3.03 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
 | Resolution at M = 128                      | 0.213 °C rms at ff_hot, 0.183 at tt (limit 0.1 °C, missed, noise estimate) | model, every corner |
 | Model ratio against a conversion           | 0.437 % worst, ss_cold (limit 0.5 %)                    | agreement, every corner         |
 
-The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator 4,174 µm².
+The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator 6,495 µm².
 
 ![window core](doc/window_osc_core.png)
 
