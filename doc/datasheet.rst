@@ -90,7 +90,7 @@ The code is registered when the M-th ramp trips, and ``done`` rises at the same 
 4.2 Longest conversion
 ----------------------
 
-A host must time out on ``done``, because a stopped ring gives no edge at all. The table below gives the longest conversion that the model found, from the accepted request to ``done``, at ss_cold and -40 °C over the nominal die and five mismatch samples, and a time-out 25 % above it (model bench in the clean-clone sign-off of commit "Run the drawn blocks' sign-offs beside the whole IP's, and the nominal model die's side runs and the agreement bench's two halves side by side" (runs/cpu.rst), whose four longest conversions, all at sample 1, are the same as in the sign-off of commit "Take the discharge bench's ring period from its saved clock, where a delayed measure read a negative period").
+A host must time out on ``done``, because a stopped ring gives no edge at all. The table below gives the longest conversion that the model found, from the accepted request to ``done``, at ss_cold and -40 °C over the nominal die and five mismatch samples, and a time-out 25 % above it (model bench in the clean-clone sign-off of commit "Hold each comparator's tail to ground by 3 pF, so that the ripple row holds at every phase", runs/cpu.rst, whose four longest conversions are all at sample 1).
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ A host must time out on ``done``, because a stopped ring gives no edge at all. T
      - 219 µs
      - 280 µs
    * - 8
-     - 744 µs
+     - 742 µs
      - 930 µs
    * - 32
      - 2.84 ms
@@ -123,7 +123,7 @@ After vdd reaches its level, the window current at ss_cold, -40 °C and 1.62 V t
 5. Characteristics
 ==================
 
-The specification's rows are listed below with their limits and figures, all from ``make test`` in the clean-clone sign-off of commit "Run the drawn blocks' sign-offs beside the whole IP's, and the nominal model die's side runs and the agreement bench's two halves side by side" (runs/cpu.rst), whose row figures are all the same as in the clean-clone sign-off before it. Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
+The specification's rows are listed below with their limits and figures, all from ``make test`` in the clean-clone sign-off of commit "Hold each comparator's tail to ground by 3 pF, so that the ripple row holds at every phase" (runs/cpu.rst). Margin is the distance to the limit, negative where the row is missed. "Transistors" means the extracted window core and comparator with the bias, rail and ring schematics.
 
 .. list-table::
    :header-rows: 1
@@ -148,14 +148,14 @@ The specification's rows are listed below with their limits and figures, all fro
      - transistors
    * - Ramp change, VREF 0.45 to 0.55 V
      - 1 %
-     - 0.68 %
-     - 0.32 %
+     - 0.69 %
+     - 0.31 %
      - ff_hot, sample 1
      - transistors, 5 samples a corner
    * - Inaccuracy after trim, -40 to 125 °C
      - ±2.0 °C
-     - 3.69 °C
-     - -1.69 °C (missed)
+     - 3.51 °C
+     - -1.51 °C (missed)
      - ff_hot, sample 1
      - model, 5 samples a corner
    * - Resolution at M = 128
@@ -166,14 +166,14 @@ The specification's rows are listed below with their limits and figures, all fro
      - model, noise estimate
    * - Supply current, 1.8 V, 27 °C
      - 15 µA
-     - 4.08 µA
+     - 4.06 µA
      - 10.9 µA
      - tt
      - transistors, gate-level logic
    * - Model ratio against a conversion
      - 0.5 %
-     - 0.437 %
-     - 0.063 %
+     - 0.436 %
+     - 0.064 %
      - ss_cold
      - model against transistors
    * - Code error of a conversion, typical

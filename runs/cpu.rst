@@ -5,6 +5,85 @@ Bench CPU times
 Latest record
 =============
 
+The times below are from ``bash .ci/run`` with an empty HOME and ``CI=true`` on a clean clone of commit "Hold each comparator's tail to ground by 3 pF, so that the ripple row holds at every phase", on 8 cores, run as in the record below, with nothing else on the machine except two single ngspice runs at the lowest priority for 12 minutes about half an hour before its end (the comparison below). The run passed (exit 0) in 85.2 minutes of wall time and 557 CPU-minutes (33,262 s user and 181 s system time of ``/usr/bin/time``), far past the 30 minutes and 150 CPU-minutes set for it. Its last lines were SIGNOFF OPEN for oneslope, open only on the inaccuracy and resolution rows of ``signoff/pending``, and SIGNOFF PASS for window_cmp and window_osc_core. The whole IP's spec check took 4,281 s and the window_cmp spec check 667 s.
+
+Against the record below, the ripple bench now runs two whole conversions at M = 2 at a 5 ns step limit (runs/ripple.rst) instead of one ramp with and without ripple, 16.5 minutes against 2.4, and each comparator has a 3 pF tail capacitor. Every other bench took 2.8 to 4.4 times as long in all as in the record below, with the same decks apart from the comparator and the supply deck's zero-amplitude ripple source, which is removed. The capacitor is not the cause: the window_vref deck at tt, sample 1 of this run, simulated side by side at the lowest priority during this run, took 99.3 s of user time with the two tail capacitors in the extracted comparators and 96.7 s without them. The ripple-sweep runs of both designs took the same time (runs/ripple.rst). The machine ran these decks much slower on this day, and the cause was not found. The ripple bench's two runs used about 33 CPU-minutes. Scaled by the other benches' slowdown (about 3.7 times), they would take about 9 CPU-minutes at the record below's speed, against 2.4, which estimates that run at about 154 CPU-minutes, past the 150 set for it. That estimate is not a measurement. Every bench's ``minutes`` is now at least three times its slowest run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - Total (min)
+     - Slowest run (min)
+     - Slowest at
+     - minutes
+   * - oneslope, model
+     - 18
+     - 218.3
+     - 18.62
+     - ff_hot
+     - 60
+   * - oneslope, supply
+     - 6
+     - 92.9
+     - 24.23
+     - ff_hot, 125 °C
+     - 75
+   * - oneslope, conversion
+     - 7
+     - 81.1
+     - 16.06
+     - ff_hot, 125 °C
+     - 50
+   * - oneslope, window_vref
+     - 16
+     - 38.4
+     - 3.29
+     - tt, sample 1
+     - 10
+   * - oneslope, agreement
+     - 3
+     - 33.6
+     - 15.05
+     - ff_hot
+     - 50
+   * - oneslope, window_tb
+     - 12
+     - 21.8
+     - 2.44
+     - ff_hot, 125 °C, 1.98 V
+     - 8
+   * - oneslope, ripple
+     - 1
+     - 16.5
+     - 16.46
+     - tt
+     - 50
+   * - oneslope, current
+     - 1
+     - 15.6
+     - 15.56
+     - tt
+     - 50
+   * - oneslope, flow
+     - 1
+     - 5.9
+     - 5.92
+     - one run
+     - 25
+   * - oneslope, rail_loop, bias_startup, window_loop
+     - 18
+     - 2.6
+     - 0.29
+     - ff_hot, -40 °C (rail_loop)
+     - 3
+
+Each run's time is taken from its run folder, from the first file written to the last, as in the record below.
+
+Record before the ripple phase sweep
+====================================
+
 The times below are from ``bash .ci/run`` with an empty HOME and ``CI=true`` on a clean clone of commit "Run the drawn blocks' sign-offs beside the whole IP's, and the nominal model die's side runs and the agreement bench's two halves side by side", on 8 cores, with the whole IP's sign-off at ``-j 8`` and the two drawn blocks' sign-offs beside it at ``-j 2`` each. The 128-period conversion at ff_hot of ``runs/conversions.rst`` ran beside it at the lowest priority (``nice 19``), so it took a core only where the run left one idle; its time is not in the figures below. The run passed (exit 0) in 22.4 minutes of wall time and 147.1 CPU-minutes (8,769 s user and 55 s system time of ``/usr/bin/time``), within the 30 minutes and 150 CPU-minutes set for it. Its last lines were SIGNOFF OPEN for oneslope, open only on the inaccuracy and resolution rows of ``signoff/pending``, and SIGNOFF PASS for window_cmp and window_osc_core. The whole IP's spec check took 1,078 s and its faults check caught all three faults in 95 s. Every row printed the same figure as in the run below.
 
 The commit changes only what runs at once (see "Where the time goes" below), not what is simulated, so it can lower the wall time but not the CPU time. Against the run below, the wall time fell from 34.0 to 22.4 minutes: the drawn blocks' sign-offs, which took about 3 minutes before the whole IP's, now run beside it, and the whole IP's spec check took 18.0 minutes against 26.8. The CPU time fell from 208 to 147 minutes, and that fall is not the commit's doing. Single runs of the same decks took from 7 % more wall time (the supply bench, which starts first and now shares the machine with the drawn blocks' sign-offs) to 37 % less (the model bench's mismatch samples, 2.8 to 3.4 minutes against 3.8 to 5.2) than in the run below, with eight or more runs at once in both. The cause was not found. The machine is a virtual one whose speed has changed from day to day before (the 128-period conversion at tt took 112 and 158 CPU-minutes for nearly the same deck and number of time points on two days, ``runs/conversions.rst``), so a run on a slower day can miss the 150 CPU-minutes again. Every bench's ``minutes`` stays at least three times its slowest run here and in the run below.

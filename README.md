@@ -75,7 +75,7 @@ Every script, deck and test reaches the kit through `PDK_ROOT` alone, and the Ma
 
 ngspice holds the kit's res_xhigh_po flat over temperature. Every bench therefore runs through `benches/scaled.py` or its own script, which copy the sign-off netlist with each resistor body length scaled to the kit's coefficients at the run's corner and temperature (`oneslope/tempco.py`). The block testbenches (`bias_tb`, `ring_tb`, `cmp_tb`, `window_headroom`) are plain ngspice decks, which also run on their own from benches/ with `ngspice -b` after `make kit`. Run so, their resistors are flat, which moves their figures only at the ends of the temperature range. `window_headroom` reads device probes and runs on the schematic alone.
 
-`make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/. Four more runs stay outside CI and are recorded under runs/: `make vref-zero` (conversions with VREF at 0 V), `make steps` (conversions at M = 8 from 27 to 37 °C), `make conversions` (conversions at M = 128 at each corner, hours each) and `make curvature` (the model's ring and window runs on the nominal dies of the three corners, and the fixed trim term of `oneslope/model.py` that makes their largest error smallest, with every die's errors at it, from `benches/common_term.py`). `make curvature-check` runs the model's ring and window runs at tt, one worker a temperature (about four minutes by hand on the commit that moved it to the present rail, on a loaded machine), and fails when that term is more than 5 % from what the circuit now gives; the sign-off runs it for the planted circuit fault that bends the ratio's curve. `make plots` draws the datasheet's curves from the run folders of the last `make test`.
+`make crossings` runs each block's shortest bench at the crossings of the corners (runs/crossings.toml, outside CI), and `make pictures` redraws the layout pictures in doc/. Five more runs stay outside CI and are recorded under runs/: `make vref-zero` (conversions with VREF at 0 V), `make steps` (conversions at M = 8 from 27 to 37 °C), `make conversions` (conversions at M = 128 at each corner, hours each), `make ripple-sweep` (conversions at M = 2 under supply ripple at 32 delays, whose worst delay the ripple bench runs in CI) and `make curvature` (the model's ring and window runs on the nominal dies of the three corners, and the fixed trim term of `oneslope/model.py` that makes their largest error smallest, with every die's errors at it, from `benches/common_term.py`). `make curvature-check` runs the model's ring and window runs at tt, one worker a temperature (about four minutes by hand on the commit that moved it to the present rail, on a loaded machine), and fails when that term is more than 5 % from what the circuit now gives; the sign-off runs it for the planted circuit fault that bends the ratio's curve. `make plots` draws the datasheet's curves from the run folders of the last `make test`.
 
 The datasheet is doc/datasheet.rst.
 
@@ -83,7 +83,7 @@ The project needs the `signoff` command, the project's sign-off tool, which is i
 
 ## 4. Results
 
-Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `.ci/run` (`make convert`, then `make test`) on a clean clone of commit "Run the drawn blocks' sign-offs beside the whole IP's, and the nominal model die's side runs and the agreement bench's two halves side by side" (runs/cpu.rst, 22.4 minutes and 147 CPU-minutes on 8 cores), whose row figures are all the same as in the clean-clone run before it. Its last lines were SIGNOFF OPEN for oneslope, with only the items of `signoff/pending` open, and SIGNOFF PASS for the two drawn blocks.
+Every figure below is taken with the resistor temperature coefficient restored. The window core and the comparator are simulated from their extracted layouts, and the bias, rail and ring from their schematics with estimated wire loads, so each transistor figure mixes the two. Each figure names the bench and corner that printed it. All are from `.ci/run` (`make convert`, then `make test`) on a clean clone of commit "Hold each comparator's tail to ground by 3 pF, so that the ripple row holds at every phase" (runs/cpu.rst, 85.2 minutes and 557 CPU-minutes on 8 cores, past the 30 minutes and 150 CPU-minutes set for it). Its last lines were SIGNOFF OPEN for oneslope, with only the items of `signoff/pending` open, and SIGNOFF PASS for the two drawn blocks.
 
 | Figure                                     | Value                                                   | Bench, corner                   |
 |--------------------------------------------|---------------------------------------------------------|---------------------------------|
@@ -94,16 +94,16 @@ Every figure below is taken with the resistor temperature coefficient restored. 
 | code_error at every corner, -40 and 125 °C | 0 counts                                                | conversion                      |
 | Supply error, 1.62 to 1.98 V               | 0.43 °C worst, at ff_hot and -40 °C (limit 1.5 °C)      | supply, every corner            |
 | Ripple shift at the worst delay swept      | 0.166 °C at 330 ns (limit 0.3 °C)                       | ripple, tt; runs/ripple.rst     |
-| Ramp change for VREF 0.45 to 0.55 V        | 0.68 % worst, ff_hot sample 1 (limit 1 %)               | window_vref, 5 samples a corner |
-| Supply current at 1.8 V, 27 °C             | 4.08 µA                                                 | current, tt                     |
+| Ramp change for VREF 0.45 to 0.55 V        | 0.69 % worst, ff_hot sample 1 (limit 1 %)               | window_vref, 5 samples a corner |
+| Supply current at 1.8 V, 27 °C             | 4.06 µA                                                 | current, tt                     |
 | Window loop phase margin                   | 71.8° worst (limit 45°)                                 | window_loop, every corner       |
 | Ring rail loop phase margin                | 63.2° worst (limit 45°)                                 | rail_loop, every corner         |
 | Comparator delay and rising threshold      | 254 ns at ss_cold, threshold 0.9 to 1.3 mV below VREF   | cmp_tb, window_cmp.toml         |
 | Logic testbench and reset test             | 0 failures in 153 checks, 0 unknown outputs             | logic                           |
 | Routed logic                               | setup slack 7.7 ns, hold slack 0.15 ns, 0 violations    | flow                            |
-| Inaccuracy after trim, M = 128             | 3.69 °C worst, ff_hot sample 1; 1.36 to 3.03 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
+| Inaccuracy after trim, M = 128             | 3.51 °C worst, ff_hot sample 1; 1.44 to 3.03 °C at tt (limit 2.0 °C, missed) | model, 5 samples a corner |
 | Resolution at M = 128                      | 0.213 °C rms at ff_hot, 0.183 at tt (limit 0.1 °C, missed, noise estimate) | model, every corner |
-| Model ratio against a conversion           | 0.437 % worst, ss_cold (limit 0.5 %)                    | agreement, every corner         |
+| Model ratio against a conversion           | 0.436 % worst, ss_cold (limit 0.5 %)                    | agreement, every corner         |
 
 The drawn blocks are shown below. Each is signed off in its own configuration (signoff/window_osc_core.toml, signoff/window_cmp.toml), with zero DRC errors in the KLayout and Magic decks, a matched LVS and one row on the block alone. The window core is 35,106 µm² and the comparator 6,495 µm².
 
