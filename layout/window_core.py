@@ -725,10 +725,9 @@ def window_cmp(layout):
     # their stubs instead of at the left.
     #
     # The tail, mirror and stage1 follow the supply through any coupling to
-    # vdd or ibias. Before the tail capacitor, 10 fF more on the tail moved
-    # the trip by a further 50 ns under 100 mV of supply ripple. Their tracks
-    # therefore run first in each channel, and the supply nets keep one empty
-    # track away.
+    # vdd or ibias, which moves the trip under supply ripple (doc/failures.rst,
+    # 6.4 and 4.11). Their tracks therefore run first in each channel, and the
+    # supply nets keep one empty track away.
     top = layout.create_cell("window_cmp")
     router = Router(layout, top, order=["tail", "vin", "vref", "stage1", "mirror", "hyst", "stage2", "vss", "ibias",
                                         "vdd", "out"], apart=["vss", "ibias", "vdd", "out"], pitch=CMP_TRACK_PITCH)
