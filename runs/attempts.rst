@@ -32,7 +32,7 @@ The limit is 0.3 °C at tt under a 100 mV peak-to-peak, 1 MHz square ripple with
    * - 4
      - Hold each comparator's tail to ground by 3 pF, so that the ripple row holds at every phase
      - 0.166 °C at the worst of 32 delays
-     - An edge shortly before a trip kicked the bare tail, and the pair passed the kick to stage1 ahead of its load mirror. The comparator bench's ripple run moves the trip by 11 to 17 ns, against 45 to 67 ns before. Met at every delay swept.
+     - An edge shortly before a trip kicked the bare tail, and the pair passed the kick to stage1 ahead of its load mirror. The comparator bench's ripple run moves the trip by 11 to 17 ns, against 45 to 67 ns before. The capacitor moves only the window ramp part of the ratio, and the worst inaccuracy goes from 3.69 to 3.51 °C (runs/ripple.rst). Met at every delay swept.
 
 The row is met from attempt 4 on.
 

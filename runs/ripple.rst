@@ -157,6 +157,8 @@ The worst shift is +0.166 °C at d = 330 ns, where ramp b is longest, 80 ns long
 
 The sweep printed ``worst_delay_ns = 330.0``, ``shift_c = 0.1661``, ``shift_c_half_step = 0.1662`` and ``step_change_c = 0.0001``, and both rows of ``runs/ripple.toml`` were met.
 
+The capacitor moves only the window ramp part of the ratio. The model bench was run on commit "Give the agreement bench's side run one worker, since it submits one task" with ``signoff sim signoff/oneslope.toml model --corner C`` at tt, ss_cold and ff_hot, each with its five samples, and compared with the model bench of the clean-clone sign-off of runs/cpu.rst on this section's commit. The ring periods are the same at every temperature on every die. At 25 °C the ramps change by -4.8e-6 to +1.9e-4 on the nominal dies and by -1.4e-2 to +8.6e-3 on the samples; why the samples move more was not traced (their mismatch draws may fall differently with two more devices in each comparator). On the nominal dies their bow after a trim at 25 and 85 °C, over the ratio's slope, changes by +0.11, -0.02 and +0.12 °C at -40 °C and by -0.22, +0.17 and -0.23 °C at 125 °C (tt, ss_cold, ff_hot). Each die's inaccuracy changes by -0.22 to +0.09 °C (largest rise tt sample 5, 1.36 to 1.44 °C; ss_cold nominal 2.39 to 2.44 °C), and the worst die, ff_hot sample 1, goes from 3.69 to 3.51 °C.
+
 Sweep on the circuits of commit "Give the agreement bench's side run one worker, since it submits one task"
 ===========================================================================================================
 
