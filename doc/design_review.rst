@@ -77,9 +77,9 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The conversion post step also checks every ramp: start within 5 mV of ground, trip within 15 mV of VREF, and each later ramp released within 50 ns of the previous trip.
      - Own rows ``ramp_start``, ``ramp_trip`` and ``ramp_gap`` (with typical twins) in ``signoff/oneslope.toml``.
    * - R13
-     - The discharge was budgeted for a whole ramp, but a reset pulse can restart a conversion after four ring cycles (2.7 µs at the fastest ring), which leaves a capacitor half charged.
+     - The discharge was budgeted for a whole ramp, but a reset pulse can restart a conversion after four ring cycles (1.85 µs at the fastest ring, at ff_hot and 125 °C, ``runs/conversions.rst``), which leaves a capacitor half charged.
      - serious
-     - The discharge must settle to 0.1 mV within 2.7 µs. The switches are 0.42/1 µm in series.
+     - The discharge must settle to 0.1 mV within four ring periods at the same corner, temperature and supply (R16). The switches are 0.42/1 µm in series.
      - Own row ``discharge_settle`` on ``window_tb`` at every corner, -40 and 125 °C, 1.62 and 1.98 V.
    * - R14
      - A host that holds ``start`` until ``done`` starts an unrequested conversion, and its next short request is lost.

@@ -3,8 +3,8 @@
 # =============================================================================
 
 # Ring clock
-# The fastest ring, 1.71 MHz (585 ns) at ff, 125 C and 1.98 V with the
-# resistor coefficient, is a third slower than this clock.
+# The fastest ring, 2.16 MHz (462 ns) at ff_hot and 125 C
+# (runs/conversions.rst), has a period about 15 % longer than this clock.
 set period 400.0
 create_clock -name ring -period $period [get_ports clk]
 set_clock_transition 2.0 [get_clocks ring]

@@ -41,4 +41,4 @@ The module has the following ports.
 
 `make test` runs both Icarus tests. `make cosim` compiles the RTL for ngspice's d_cosim, and `make netlist` synthesises it with Yosys to sky130_fd_sc_hd cells and writes a SPICE subcircuit (`gl_to_spice.py`) for the supply current bench. Both outputs go to build/logic and are not committed.
 
-The stock OpenROAD flow places and routes the RTL on sky130hd (`flow/config.mk`, `flow/constraint.sdc`), repairing the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) corners. `benches/flow.py` runs it and times each corner in its own OpenROAD run (`flow/report.tcl`) with a 5 % derate. The ring clock is constrained at 400 ns, against 585 ns for the fastest ring. `start`, `sel` and `rst_n` have no timed path, and the path from each comparator through the release gate to the other capacitor's reset has a 10 ns limit.
+The stock OpenROAD flow places and routes the RTL on sky130hd (`flow/config.mk`, `flow/constraint.sdc`), repairing the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) corners. `benches/flow.py` runs it and times each corner in its own OpenROAD run (`flow/report.tcl`) with a 5 % derate. The ring clock is constrained at 400 ns, against 462 ns for the fastest ring, at ff_hot and 125 °C (`runs/conversions.rst`). `start`, `sel` and `rst_n` have no timed path, and the path from each comparator through the release gate to the other capacitor's reset has a 10 ns limit.
