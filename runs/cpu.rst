@@ -78,8 +78,22 @@ Against the record below, the ripple bench now runs two whole conversions at M =
      - 0.29
      - ff_hot, -40 °C (rail_loop)
      - 3
+   * - window_cmp, cmp_tb
+     - 3
+     - 17.4
+     - 6.30
+     - tt
+     - 20
+   * - window_osc_core, window_loop
+     - 6
+     - 1.4
+     - 0.51
+     - tt, -40 °C
+     - 2
 
 Each run's time is taken from its run folder, from the first file written to the last, as in the record below.
+
+A second clean-clone run, of commit "State the fastest ring's period of the present ring in the timing notes", which changed only documents, comments and ``minutes`` against the run above, was made in the same way with nothing else on the machine. It passed (exit 0) in 70.5 minutes of wall time and 490 CPU-minutes (29,273 s user and 157 s system time), again far past the 30 minutes and 150 CPU-minutes, and printed the same verdicts and the same inaccuracy and resolution figures (3.51 and 0.213 °C). Each bench that took more than a minute a run had a slowest run of 0.80 to 1.01 times its slowest run above (model 18.71 minutes, supply 21.10, ripple 15.03, conversion 14.77, agreement 13.99, current 12.51, cmp_tb 5.15). The table of the run above omitted the drawn blocks' benches at first, and their ``minutes`` were then 12 for cmp_tb and 1 for window_osc_core's window_loop, under three times their slowest runs above; they are now 20 and 2.
 
 Record before the ripple phase sweep
 ====================================
